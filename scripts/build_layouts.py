@@ -1,0 +1,46 @@
+"""Layout build"""
+
+import os
+import sys
+
+# KLayout ignores PYTHONPATH, so the repository root comes from this file's place
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import klayout.db as db  # noqa: E402
+
+from designs.correlator import layout as correlator_layout  # noqa: E402
+from designs.primitives import cells as primitive_cells  # noqa: E402
+from gusset import device, tech  # noqa: E402
+
+BUILDERS = dict(correlator_layout.LAYOUTS)
+BUILDERS.update({name: (lambda layout, library, name=name: primitive_cells.layout(layout, library, name))
+                 for name in primitive_cells.SPECS})
+
+
+def build(name, folder):
+    layout = db.Layout()
+    layout.technology_name = tech.TECHNOLOGY
+    layout.dbu = tech.DBU
+    library = device.Library(layout)
+    top = BUILDERS[name](layout, library)
+    if top.name != name:
+        raise SystemExit(f"builder for {name} made a top cell named {top.name}")
+    path = os.path.join(folder, f"{name}.gds")
+    layout.write(path)
+    box = top.dbbox()
+    print(f"built {path}: {box.width():.2f} x {box.height():.2f} um")
+
+
+def main():
+    names = [n for n in globals().get("cells", "").split(",") if n] or sorted(BUILDERS)
+    folder = globals().get("out", os.path.join(ROOT, "build", "gds"))
+    os.makedirs(folder, exist_ok=True)
+    unknown = [n for n in names if n not in BUILDERS]
+    if unknown:
+        raise SystemExit(f"no layout builder for {', '.join(unknown)}")
+    for name in names:
+        build(name, folder)
+
+
+main()
