@@ -205,7 +205,8 @@ def wire_width(metal, current_a):
         raise TechError(f"no current limit for layer {metal!r}")
     limit = WIRE_LIMITS[metal]
     needed = _design_current_ma(current_a)
-    if limit.narrow_width and needed <= limit.narrow_current:
+    # a tolerance keeps a current exactly at the limit from rounding past it
+    if limit.narrow_width and needed <= limit.narrow_current + 1e-9:
         return limit.min_width
     width = needed / limit.density
     if limit.narrow_width:

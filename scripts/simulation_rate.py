@@ -1,0 +1,83 @@
+"""Transient rate of the extracted multiplier core"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "build", "extracted", "multiplier_core.spice")
+FOLDER = os.path.join(ROOT, "build", "rate")
+STOP = "5n"
+STEP = "0.5p"
+
+DECK = """* multiplier_core transient rate, two 25 GHz sines
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerRES.lib res_typ
+.include {netlist}
+.temp 27
+.option noinit
+
+* loads and bias as in the correlator at tt
+Vdd vdd 0 2.5
+Rlp vdd midp 250
+Rln vdd midn 250
+Itail tail 0 2m
+Vtp tp 0 dc 2.22 sin(2.22 0.175 25g)
+Vtn tn 0 dc 2.22 sin(2.22 -0.175 25g)
+Vrp rfp 0 dc 1.2 sin(1.2 0.0005 25g)
+Vrn rfn 0 dc 1.2 sin(1.2 -0.0005 25g)
+Xcore tp tn rfp rfn midp midn tail 0 multiplier_core
+
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+let points = length(time)
+print points
+.endc
+.end
+"""
+
+
+def main():
+    if not os.path.isfile(NETLIST):
+        raise SystemExit(f"{NETLIST} is missing; run signoff extract signoff/correlator.toml multiplier_core")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("PDK_ROOT is not set")
+    models = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    os.makedirs(FOLDER, exist_ok=True)
+    shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), FOLDER)
+    deck = os.path.join(FOLDER, "rate.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(models=models, netlist=NETLIST, step=STEP, stop=STOP))
+
+    # run ngspice on one thread
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    start = time.perf_counter()
+    result = subprocess.run(["ngspice", "-b", "rate.sp"], cwd=FOLDER, env=environment,
+                            capture_output=True, text=True, timeout=1800)
+    seconds = time.perf_counter() - start
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        raise SystemExit(f"ngspice failed with code {result.returncode}")
+    match = re.search(r"^points\s*=\s*([0-9.eE+]+)", result.stdout, re.MULTILINE)
+    if not match:
+        raise SystemExit("ngspice printed no point count")
+    points = int(float(match.group(1)))
+
+    # describe the netlist
+    with open(NETLIST) as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("*")]
+    devices = sum(1 for line in lines if line[0] in "Xx")
+    capacitors = sum(1 for line in lines if line[0] in "Cc")
+    resistors = sum(1 for line in lines if line[0] in "Rr")
+    print(f"netlist: {devices} npn13G2 units, {capacitors} capacitors, {resistors} resistors")
+    print(f"transient: {STOP} at {STEP} maximum step, {points} time points in {seconds:.1f} s")
+    print(f"rate: {points / seconds:.0f} time points per second")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+"""PCell terminals and the layout build, inside KLayout"""
+
+import json
+import os
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from gusset import device
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Words each error message must hold
+BAD = {
+    "unknown_pcell": ("inductor9",),
+    "unknown_parameter": ("nosuch",),
+    "float_length": ("w", "string"),
+    "off_grid_finger": ("finger", "10 nm"),
+    "even_bends_wide_spacing": ("even b", "ps"),
+    "close_segments": ("segments",),
+    "wrong_kit": ("nokit",),
+}
+
+
+def klayout(tmp_path, script, **variables):
+    """Run a script in KLayout with the kit's PCells; a missing tool fails."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH, so the PCell checks cannot run")
+    root = os.environ.get("PDK_ROOT")
+    if not root or not os.path.isdir(os.path.join(root, "ihp-sg13g2")):
+        pytest.fail("PDK_ROOT is not set to a folder that holds ihp-sg13g2")
+    environment = dict(os.environ, KLAYOUT_PATH=os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout"))
+    command = ["klayout", "-zz", "-r", os.path.join(ROOT, script)]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result
+
+
+@pytest.fixture(scope="module")
+def found(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("terminals")
+    path = folder / "result.json"
+    klayout(folder, "tests/klayout/terminals.py", out=path)
+    assert path.is_file(), "terminals.py wrote no JSON"
+    return json.loads(path.read_text())
+
+
+def test_every_pcell_placed(found):
+    placed = {case["pcell"] for case in found["placed"].values()}
+    assert placed == set(device.TERMINALS)
+
+
+@pytest.mark.parametrize("case", ["npn13G2", "nmos", "pmos", "pmos_one_finger", "nmosHV", "pmosHV",
+                                  "rppd", "cmim", "ptap1", "ntap1", "nmos_narrow_finger"])
+def test_terminals(found, case):
+    result = found["placed"][case]
+    assert "error" not in result, result.get("error")
+    expected = set(device.TERMINALS[result["pcell"]])
+    assert set(result["terminals"]) == expected
+    assert all(count >= 1 for count in result["terminals"].values()), result["terminals"]
+
+
+def test_two_fingers(found):
+    for pcell in ("nmos", "pmos", "nmosHV", "pmosHV"):
+        assert found["placed"][pcell]["terminals"]["S"] == 2, pcell
+        assert found["placed"][pcell]["terminals"]["D"] == 1, pcell
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_input(found, case):
+    result = found["bad"][case]
+    assert result["class"] in ("DeviceError", "TechError"), result
+    for word in BAD[case]:
+        assert word in result["message"], result
+
+
+# Layout build
+def test_build_layout(tmp_path):
+    klayout(tmp_path, "scripts/build_layouts.py", cells="hbt_pair_x2", out=tmp_path)
+    path = tmp_path / "hbt_pair_x2.gds"
+    assert path.is_file()
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == ["hbt_pair_x2"]

@@ -1,0 +1,58 @@
+# gusset
+
+gusset is a Python library on klayout.db that lays out analog blocks on IHP SG13G2. It places the kit's SG13_dev PCells in matched patterns (common centroid and interdigitated, with dummies), draws substrate guard rings, and sizes every wire from the DC current of its net with the limits of the SG13G2 Process Specification, Section 2.15. Each design is described once, as a circuit in Python. The SPICE schematic is written from that description, and the layout generator reads the same description, so that LVS compares the drawn geometry with the intended netlist.
+
+Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the HBT quad and pair primitives and the multiplier core (the quad over the pair) through DRC, LVS and extraction. The rest of the correlator is not built yet, and every row of its specification that is not met stands in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | Builds every layout (into build/gds) and netlist (into build/netlists) from source, then runs `signoff run` on each configuration in signoff/ |
+| `make test` | Runs the pytest tests, then every signoff configuration |
+| `make rate` | Extracts multiplier_core and times one 5 ns transient of it (doc/simulation_rate.rst) |
+| `make update-netlists` | Copies freshly written schematics over the committed ones in netlists/ |
+
+`make` fails when any configuration ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) installs the package with its test extra, runs `make test`, and prints `signoff/pending`.
+
+## Tools
+
+The project needs these tools on the machine. None of them is in the repository.
+
+| Tool | Used for | How it is found |
+| --- | --- | --- |
+| `signoff` | The project's sign-off: the kit's KLayout DRC deck, LVS and extraction with Magic and netgen, and the benches in ngspice at every corner | On PATH |
+| KLayout 0.30 with the IHP SG13G2 PDK | Layout generation with the SG13_dev PCells | `klayout` on PATH; the kit from `$PDK_ROOT/ihp-sg13g2`, with `KLAYOUT_PATH` set by the Makefile to its klayout folder |
+| ngspice | The benches and the rate measurement, with the kit's `.spiceinit` | On PATH; models from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
+| Magic and netgen | Extraction and LVS, run by `signoff` only | On PATH |
+| Python 3.11 with klayout and numpy | The library, the netlist writer and the tests | `python3`; `pip install -e ".[test]"` adds pytest |
+
+`signoff` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Layout
+
+| Path | Contents |
+| --- | --- |
+| gusset/ | The library: tech (layers, rules, current limits), device (PCells and their terminals), pattern, circuit, draw, views, measure, primitives/ |
+| designs/primitives/ | The primitive cells signed off on their own, and their pair and quad benches |
+| designs/correlator/ | The correlator's circuit description and layouts |
+| netlists/ | Generated schematics, committed; `signoff` checks that they equal a fresh build |
+| signoff/ | Configurations, the locked limits (copies, never edited) and the pending list |
+| scripts/ | The layout build (run inside KLayout), the netlist writer and the rate measurement |
+| tests/ | pytest tests; cases/ holds inputs that the project writes, fixtures/ files taken from elsewhere, faults/ planted bugs |
+| doc/ | Design review table and measurement notes |
+
+## What extraction leaves out
+
+The HBT cells (hbt_quad, hbt_pair and multiplier_core) are extracted with capacitance only (`parasitics = "c"`). Magic writes no resistor for a cell whose only devices are npn13G2, and it extracts no wire resistance on nets that touch an npn13G2. The extracted netlists therefore hold no resistance in the collector, base and emitter wiring. The offset rows of the primitives see only the devices, which are identical in the model, so they read 0 uV. The 25 GHz balance rows see the wiring capacitance. gusset's own report of each net's wiring resistance, which is to stand in for the missing resistance, comes with the router and is not written yet.
+
+## Primitives
+
+| Cell | Pattern | Devices |
+| --- | --- | --- |
+| hbt_quad | X Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1 X | Two npn13G2 units a device, 0.5 mA a device |
+| hbt_quad_x4 | The same order with four units a device | 0.5 mA a device |
+| hbt_pair | X Q5 Q6 Q6 Q5 Q5 Q6 Q6 Q5 X | Four units a device, 1 mA a device |
+| hbt_pair_x2 | X Q5 Q6 Q6 Q5 X | Two units a device, 1 mA a device |
+
+Every unit is an npn13G2 with Nx = 1, placed whole and in one orientation, since its layout must not be modified (SG13G2 Layout Rules, Section 6.1). Dummies (X) have collector, base and emitter on VSS. Collectors rise on Metal1 to Metal3 buses above the row, and bases (Metal1) and emitters (Metal2) fall to Metal3 buses below it. A VSS shield bus separates the base buses from the emitter buses, because a base bus next to an emitter bus couples the drive into the emitter node and unbalances the pair at 25 GHz. A substrate ring tied to VSS surrounds each row.
