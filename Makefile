@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 
 CONFIGS := signoff/primitives.toml signoff/correlator.toml
 
-.PHONY: all layouts netlists signoff test pytest rate update-netlists clean
+.PHONY: all layouts netlists signoff test pytest rate review-runs update-netlists clean
 
 all: layouts netlists signoff
 
@@ -32,6 +32,9 @@ test: pytest signoff
 rate: layouts
 	signoff extract signoff/correlator.toml multiplier_core
 	$(PYTHON) scripts/simulation_rate.py
+
+review-runs:
+	$(PYTHON) designs/correlator/study/review_runs.py
 
 update-netlists: netlists
 	cp build/netlists/*.spice netlists/

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The correlator plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails under the plan as first written, with the fix now in the plan and the test or run that covers it. A finding whose covering work belongs to a later step of the build order says so. No limit was eased for any of them.
+Before any design work, the correlator plan went to reviewers who had only the requirements and the plan. Each finding below is a case that fails under the plan as first written, with the fix now in the plan and the test or run that covers it. A finding whose covering work belongs to a later step of the build order says so. No limit was eased for any of them.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - The CI budget assumed runs too short for their measures, with no measured simulation rate.
      - Blocks CI
      - 0.5 ps maximum step, stated stop times, and a measured rate for the extracted core.
-     - The rate: doc/simulation_rate.rst, made by ``make rate``. The budget check before each new bench: steps 2 to 6.
+     - The rate: the Simulation rate page, made by ``make rate``. The budget check before each new bench: steps 2 to 6.
    * - DR10
      - The template bias lifts the quad bases 0.31 V above their collectors at -40 C.
      - Costs margin
@@ -94,7 +94,7 @@ These cases were found by reading the plan and the specification. Each line says
      - At -40 C and 2.375 V the template bias stack needs more than the supply, so the replica current collapses and stage 2 loses its tail headroom.
      - Blocks the bias at a crossing that the ranges allow
      - Rebudget both stages at that crossing in step 2, and run the crossing then.
-     - See doc/review_runs.rst for the V_BE runs. Listed in signoff/pending under the crossings row.
+     - Does not hold as stated. The V_BE runs of the Review runs page give at most 0.885 V at -40 C (hbt_wcs), not 0.99 V, so the stack fits, but by 55 mV only. The tail V_DS at that crossing is not simulated yet, so the crossing stays listed in signoff/pending for step 2.
    * - 3
      - The hold bench starts 3.5 ns after the burst, although the requirement asks for 90 % during the 2.3 ns after the window closes, when stage 2 may hold only half of its final value.
      - The row measures the wrong interval
@@ -109,4 +109,4 @@ These cases were found by reading the plan and the specification. Each line says
      - No wiring resistance on HBT nets enters any simulated row, so emitter and base wiring that costs gain is invisible.
      - A layout that misses the gain rows can be signed off
      - Insert the router's reported resistances as series elements on the HBT nets of the extracted netlist, and hold the gain rows on that netlist in a project check.
-     - See doc/review_runs.rst for the pair runs. Still open: the router and its resistance report come in step 4. Listed in signoff/pending under the gain rows.
+     - Holds. The pair runs of the Review runs page show that 10 ohm in each RF emitter costs 2.1 dB of G_m, and no extracted bench sees it. Still open, since the router and its resistance report come in step 4. Listed in signoff/pending under the gain rows.

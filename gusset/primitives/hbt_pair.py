@@ -13,23 +13,7 @@ CONNECTIONS = {
 
 def spec(name="hbt_pair", units=4, device_current=1e-3, nets=None):
     """A pair with units npn13G2 per device, each device at device_current."""
-    nets = dict(nets or {})
-    rename = {port: nets.get(port, port) for port in PORTS}
-    devices = {device: {terminal: rename[net] for terminal, net in pins.items()}
-               for device, pins in CONNECTIONS.items()}
-    currents = {
-        rename["OUTP"]: device_current, rename["OUTN"]: device_current,
-        rename["INP"]: BASE_SHARE * device_current, rename["INN"]: BASE_SHARE * device_current,
-        rename["TAIL"]: 2 * device_current,
-        rename["VSS"]: 0.0,
-    }
-    return hbt_row.RowSpec(
-        name=name,
-        devices=devices,
-        units={device: units for device in CONNECTIONS},
-        currents=currents,
-        top=[rename["OUTP"], rename["OUTN"]],
-        bottom=[rename["INP"], rename["INN"], rename["VSS"], rename["TAIL"]],
-        ports=[rename[port] for port in PORTS],
-        bulk=rename["VSS"],
-    )
+    currents = {"OUTP": device_current, "OUTN": device_current, "TAIL": 2 * device_current,
+                "INP": BASE_SHARE * device_current, "INN": BASE_SHARE * device_current, "VSS": 0.0}
+    return hbt_row.renamed(name, CONNECTIONS, PORTS, units, currents,
+                           top=["OUTP", "OUTN"], bottom=["INP", "INN", "VSS", "TAIL"], nets=nets)

@@ -17,24 +17,8 @@ BASE_SHARE = 0.01  # base current as a share of collector current, for wire sizi
 
 def spec(name="hbt_quad", units=2, device_current=0.5e-3, nets=None):
     """A quad with units npn13G2 per device, each device at device_current."""
-    nets = dict(nets or {})
-    rename = {port: nets.get(port, port) for port in PORTS}
-    devices = {device: {terminal: rename[net] for terminal, net in pins.items()}
-               for device, pins in CONNECTIONS.items()}
     pair_current = 2 * device_current
-    currents = {
-        rename["OUTP"]: pair_current, rename["OUTN"]: pair_current,
-        rename["EA"]: pair_current, rename["EB"]: pair_current,
-        rename["INP"]: BASE_SHARE * pair_current, rename["INN"]: BASE_SHARE * pair_current,
-        rename["VSS"]: 0.0,
-    }
-    return hbt_row.RowSpec(
-        name=name,
-        devices=devices,
-        units={device: units for device in CONNECTIONS},
-        currents=currents,
-        top=[rename["OUTP"], rename["OUTN"]],
-        bottom=[rename["INP"], rename["INN"], rename["VSS"], rename["EA"], rename["EB"]],
-        ports=[rename[port] for port in PORTS],
-        bulk=rename["VSS"],
-    )
+    currents = {"OUTP": pair_current, "OUTN": pair_current, "EA": pair_current, "EB": pair_current,
+                "INP": BASE_SHARE * pair_current, "INN": BASE_SHARE * pair_current, "VSS": 0.0}
+    return hbt_row.renamed(name, CONNECTIONS, PORTS, units, currents,
+                           top=["OUTP", "OUTN"], bottom=["INP", "INN", "VSS", "EA", "EB"], nets=nets)

@@ -37,6 +37,27 @@ class RowSpec:
         self.order = pattern.with_dummies(pattern.common_centroid(self.units), self.dummies)
 
 
+def renamed(name, connections, ports, units, currents, top, bottom, nets=None):
+    """A RowSpec from a primitive's own port names, renamed to the nets of its user."""
+    nets = dict(nets or {})
+    unknown = set(nets) - set(ports)
+    if unknown:
+        raise ValueError(f"{name}: no port named {', '.join(sorted(unknown))}")
+    rename = {port: nets.get(port, port) for port in ports}
+    devices = {device: {terminal: rename[net] for terminal, net in pins.items()}
+               for device, pins in connections.items()}
+    return RowSpec(
+        name=name,
+        devices=devices,
+        units={device: units for device in connections},
+        currents={rename[port]: current for port, current in currents.items()},
+        top=[rename[port] for port in top],
+        bottom=[rename[port] for port in bottom],
+        ports=[rename[port] for port in ports],
+        bulk=rename["VSS"],
+    )
+
+
 def circuit(spec):
     """One instance a unit, in row order, dummies tied to the bulk net."""
     result = Circuit(spec.name, list(spec.ports), spec.bulk)

@@ -10,7 +10,8 @@ Its first customer is the analog correlator of a 22-29 GHz impulse-radar receive
 | --- | --- |
 | `make` | Builds every layout (into build/gds) and netlist (into build/netlists) from source, then runs `signoff run` on each configuration in signoff/ |
 | `make test` | Runs the pytest tests, then every signoff configuration |
-| `make rate` | Extracts multiplier_core and times one 5 ns transient of it (doc/simulation_rate.rst) |
+| `make rate` | Extracts multiplier_core and times one 5 ns transient of it, for the Simulation rate page in doc/ |
+| `make review-runs` | Runs the ngspice studies of the Review runs page in doc/ |
 | `make update-netlists` | Copies freshly written schematics over the committed ones in netlists/ |
 
 `make` fails when any configuration ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) installs the package with its test extra, runs `make test`, and prints `signoff/pending`.
