@@ -123,11 +123,12 @@ def _rules():
     add("LU.b", 20.0, "Layout Rules 7.2.2", "N+Activ in PWell to a substrate tie, at most")
     add("LU.d1", 6.0, "Layout Rules 7.2.2", "substrate-tie Activ beyond Cont, at most")
 
-    # HBT unit pitch, found by running the kit's DRC deck (see HBT_PITCH_RULE)
-    add("hbt_pitch_x", 6.70, "kit DRC deck", "npn13G2 Nx=1 centre-to-centre pitch in a row")
-    add("hbt_pitch_y", 7.11, "kit DRC deck", "npn13G2 Nx=1 centre-to-centre pitch between rows")
-    add("ring_clearance", 0.27, "Layout Rules 6.1.3 (npnG2.e)",
-        "substrate ring contact row to an npn13G2 PCell's outline")
+    # HBT unit pitch in a row. Neighbouring npn13G2 PCells share their substrate tie ring
+    # (Activ 2.65 to 3.15 um from the centre, pSD 2.45 to 3.35 um), which npnG2.f allows.
+    # The kit's deck also passes 5.3 to 5.7 um, but there a neighbour's ring enters the
+    # unit's own ring hole, and below 5.45 um its TRANS, which would alter the device.
+    add("hbt_pitch_x", 5.80, "Layout Rules 6.1.3 (npnG2.f), kit DRC deck",
+        "npn13G2 Nx=1 centre-to-centre pitch in a row, rings shared")
 
     # PCell traps (values for which the kit's PCells draw broken devices)
     add("finger_grid", 0.01, "PCell trap", "finger widths under the trap width must be on this grid")
@@ -137,9 +138,6 @@ def _rules():
 
 
 RULES = _rules()
-
-HBT_PITCH_RULE = "set by the PCell outline; see rules hbt_pitch_x and hbt_pitch_y"
-
 
 def rule(name):
     if name not in RULES:

@@ -9,6 +9,9 @@ Vbn inn 0 dc 1.2 ac 0.5 180
 Itail tail 0 2m
 Xdut outp outn inp inn tail 0 hbt_pair
 
+* start the tail one V_BE down, where the model's self-heating stays finite at 125 C
+.nodeset v(tail)=0.4
+
 .control
 op
 let pair_ic_p = i(Vsp)

@@ -20,6 +20,9 @@ Vea eab vb 0
 Ieb ebb 0 1m
 Xb outpb outnb inp inn eab ebb 0 hbt_quad
 
+* start the emitters one V_BE down, where the model's self-heating stays finite at 125 C
+.nodeset v(eaa)={vdd-1.05} v(ebb)={vdd-1.05}
+
 .control
 op
 let quad_a_ic_p = i(Vsap)
