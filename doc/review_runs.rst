@@ -69,7 +69,7 @@ Case 2, bias stack at -40 C
      - 2.003
      - +372
 
-The two devices give the same V_BE because both run at 0.25 mA a unit and the model scales exactly with the number of units. The rows at 27 C and 125 C apply the same formula for comparison. At 125 C the model reports once that its temperature limit received NaN, and ngspice converges by gmin stepping.
+The two devices give the same V_BE because both run at 0.25 mA a unit and the model scales exactly with the number of units. The rows at 27 C and 125 C apply the same formula for comparison. As a hand check at hbt_typ and 27 C, the model's saturation current of 1.20e-17 A a unit (4.81e-17 A times Nx/4) and its emission coefficient of 1.018 give 0.807 V across the junction at 0.25 mA, and the 28.5 ohm emitter resistance of a unit adds 7 mV, for 0.815 V against the 0.819 V simulated. At 125 C the model reports once that its temperature limit received NaN, and ngspice converges by gmin stepping.
 
 The plan said the stack needs 155 mV more than a 2.375 V supply at -40 C, from a V_BE of 0.99 V. The kit's models give a lower cold V_BE, at most 0.885 V in hbt_wcs, so the stack fits in every HBT corner, but only by 55 mV. A tail V_DS 55 mV above the plan's 0.40 V would use that up. The tail V_DS at -40 C in the slow MOS corner was not simulated here, so the crossing must be run with the real bias network in step 2.
 

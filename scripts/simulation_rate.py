@@ -36,6 +36,7 @@ set num_threads=1
 tran {step} {stop} 0 {step}
 let points = length(time)
 print points
+rusage everything
 .endc
 .end
 """
@@ -68,6 +69,16 @@ def main():
         raise SystemExit("ngspice printed no point count")
     points = int(float(match.group(1)))
 
+    # ngspice's own account of the same run
+    account = {}
+    for key in ("Circuit Equations", "Transient timepoints", "Transient analysis time"):
+        found = re.search(rf"^{key}[^=]*=\s*([0-9.eE+]+)", result.stdout, re.MULTILINE)
+        if not found:
+            raise SystemExit(f"ngspice printed no '{key}'")
+        account[key] = float(found.group(1))
+    if int(account["Transient timepoints"]) != points:
+        raise SystemExit(f"ngspice counts {account['Transient timepoints']:.0f} time points, the deck {points}")
+
     # describe the netlist
     with open(NETLIST) as handle:
         lines = [line for line in handle if line.strip() and not line.startswith("*")]
@@ -75,8 +86,12 @@ def main():
     capacitors = sum(1 for line in lines if line[0] in "Cc")
     resistors = sum(1 for line in lines if line[0] in "Rr")
     print(f"netlist: {devices} npn13G2 units, {capacitors} capacitors, {resistors} resistors")
-    print(f"transient: {STOP} at {STEP} maximum step, {points} time points in {seconds:.1f} s")
-    print(f"rate: {points / seconds:.0f} time points per second")
+    print(f"circuit equations: {account['Circuit Equations']:.0f}")
+    print(f"transient: {STOP} at {STEP} maximum step, {points} time points")
+    print(f"time: {seconds:.2f} s for the whole ngspice run, "
+          f"{account['Transient analysis time']:.2f} s of transient analysis by ngspice's account")
+    print(f"rate: {points / seconds:.0f} time points per second of wall time, "
+          f"{points / account['Transient analysis time']:.0f} per second of analysis")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from gusset import device
+from gusset import device, tech
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -87,3 +87,16 @@ def test_build_layout(tmp_path):
     layout = db.Layout()
     layout.read(str(path))
     assert [cell.name for cell in layout.top_cells()] == ["hbt_pair_x2"]
+
+
+# Drawn centroids
+def test_drawn_centroids(tmp_path):
+    path = tmp_path / "centroids.json"
+    klayout(tmp_path, "tests/klayout/centroids.py", out=path)
+    drawn = json.loads(path.read_text())
+    assert set(drawn) == {"hbt_quad", "hbt_quad_x4", "hbt_pair", "hbt_pair_x2"}
+    for name, row in drawn.items():
+        assert row["order"][0] == row["order"][-1] == "X", name
+        assert len(row["centroids"]) in (2, 4), name
+        for group, centroid in row["centroids"].items():
+            assert abs(centroid - row["centre"]) <= tech.DBU, (name, group, centroid, row["centre"])

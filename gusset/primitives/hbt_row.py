@@ -90,7 +90,14 @@ class Drawn:
     buses: dict          # net -> DBox of its bus
     ring: object
     order: list
-    centres: dict        # device -> list of unit centre x
+    centres: dict        # device -> list of unit centre x, read back from the instances
+
+    def centroids(self):
+        return {name: sum(xs) / len(xs) for name, xs in self.centres.items() if name != pattern.DUMMY}
+
+    def row_centre(self):
+        every = [x for xs in self.centres.values() for x in xs]
+        return (min(every) + max(every)) / 2
 
 
 def draw(layout, library, spec, labels=True, cell_name=None):
@@ -106,7 +113,7 @@ def draw(layout, library, spec, labels=True, cell_name=None):
         x = slot * pitch
         unit = library.place(cell, "npn13G2", UNIT, x, 0.0)
         placed.append((name, x, unit))
-        centres.setdefault(name, []).append(x)
+        centres.setdefault(name, []).append(unit.instance.dcplx_trans.disp.x)
     row_left = outline.left
     row_right = (len(spec.order) - 1) * pitch + outline.right
 
