@@ -42,6 +42,29 @@ rusage everything
 """
 
 
+def _value(text, key):
+    found = re.search(rf"^{key}[^=\n]*=[ \t]*(\S+)[ \t]*$", text, re.MULTILINE)
+    if not found:
+        raise SystemExit(f"ngspice printed no '{key}'")
+    try:
+        value = float(found.group(1))
+    except ValueError:
+        raise SystemExit(f"ngspice printed '{key}' as {found.group(1)!r}, not a number") from None
+    if value <= 0:
+        raise SystemExit(f"ngspice printed '{key}' as {value}")
+    return value
+
+
+def read_run(text):
+    """The deck's point count and ngspice's own account of the run, which must agree."""
+    points = int(_value(text, "points"))
+    account = {key: _value(text, key)
+               for key in ("Circuit Equations", "Transient timepoints", "Transient analysis time")}
+    if int(account["Transient timepoints"]) != points:
+        raise SystemExit(f"ngspice counts {account['Transient timepoints']:.0f} time points, the deck {points}")
+    return points, account
+
+
 def main():
     if not os.path.isfile(NETLIST):
         raise SystemExit(f"{NETLIST} is missing; run signoff extract signoff/correlator.toml multiplier_core")
@@ -64,20 +87,7 @@ def main():
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise SystemExit(f"ngspice failed with code {result.returncode}")
-    match = re.search(r"^points\s*=\s*([0-9.eE+]+)", result.stdout, re.MULTILINE)
-    if not match:
-        raise SystemExit("ngspice printed no point count")
-    points = int(float(match.group(1)))
-
-    # ngspice's own account of the same run
-    account = {}
-    for key in ("Circuit Equations", "Transient timepoints", "Transient analysis time"):
-        found = re.search(rf"^{key}[^=]*=\s*([0-9.eE+]+)", result.stdout, re.MULTILINE)
-        if not found:
-            raise SystemExit(f"ngspice printed no '{key}'")
-        account[key] = float(found.group(1))
-    if int(account["Transient timepoints"]) != points:
-        raise SystemExit(f"ngspice counts {account['Transient timepoints']:.0f} time points, the deck {points}")
+    points, account = read_run(result.stdout)
 
     # describe the netlist
     with open(NETLIST) as handle:

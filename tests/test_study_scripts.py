@@ -1,0 +1,61 @@
+"""Parsing in the rate and review scripts"""
+
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+rate = load("scripts/simulation_rate.py", "simulation_rate")
+review = load("designs/correlator/study/review_runs.py", "review_runs")
+
+GOOD = """points = 1.000800e+04
+Circuit Equations = 196
+Transient timepoints = 10008
+Total analysis time (seconds) = 3.43
+Transient analysis time = 3.39695
+"""
+
+
+# Rate script
+def test_rate_reads_a_run():
+    points, account = rate.read_run(GOOD)
+    assert points == 10008
+    assert account["Circuit Equations"] == 196
+    assert account["Transient analysis time"] == pytest.approx(3.39695)
+
+
+@pytest.mark.parametrize("broken", [
+    GOOD.replace("points = 1.000800e+04\n", ""),
+    GOOD.replace("Transient analysis time = 3.39695", "Transient analysis time = fast"),
+    GOOD.replace("Transient timepoints = 10008", "Transient timepoints = 10007"),
+    GOOD.replace("Transient analysis time = 3.39695", "Transient analysis time = 0"),
+], ids=["missing", "garbled", "counts-differ", "zero-time"])
+def test_rate_refuses_a_broken_run(broken):
+    with pytest.raises(SystemExit):
+        rate.read_run(broken)
+
+
+# Review script
+def test_review_number():
+    assert review.number("0.885", "V_BE") == pytest.approx(0.885)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "nan", "inf"])
+def test_review_number_refuses(text):
+    with pytest.raises(SystemExit):
+        review.number(text, "V_BE")
+
+
+def test_review_find_refuses_a_missing_line():
+    with pytest.raises(SystemExit):
+        review.find(r"^RESULT hbt_typ -40 .*$", "RESULT hbt_typ 27 vbe_quad=0.8", "vbe_typ_tm40", "RESULT line")
