@@ -125,9 +125,10 @@ def _rules():
 
     # HBT unit pitch in a row. Neighbouring npn13G2 PCells share their substrate tie ring
     # (Activ 2.65 to 3.15 um from the centre, pSD 2.45 to 3.35 um), which npnG2.f allows.
-    # The kit's deck also passes 5.3 to 5.7 um, but there a neighbour's ring Activ enters the
-    # unit's own ring hole and its pSD the TRANS area, which would alter the device.
-    add("hbt_pitch_x", 5.80, "Layout Rules 6.1.3 (npnG2.f), kit DRC deck",
+    # The kit's deck alone passes bands of smaller pitch down to 4.46 um, but below 5.8 um a
+    # neighbour's pSD and Activ lie inside the unit's TRANS, where Section 6.1 allows no
+    # shape but connecting metal, and no rule of the deck catches that.
+    add("hbt_pitch_x", 5.80, "Layout Rules 6.1 (TRANS) and 6.1.3 (npnG2.f), kit DRC deck",
         "npn13G2 Nx=1 centre-to-centre pitch in a row, rings shared")
 
     # PCell traps (values for which the kit's PCells draw broken devices)
