@@ -239,3 +239,37 @@ def _active_strips(layout, cell, boxes):
         if not unique or abs(unique[-1].left - box.left) > 1e-6:
             unique.append(box)
     return unique
+
+
+# Layers that may cross an HBT's TRANS area (SG13G2 Layout Rules, Section 6.1)
+CONNECTING_LAYERS = ("Metal", "Via", "TopMetal", "TopVia", "TEXT")
+
+
+def trans_intrusions(cell):
+    """Shapes of a placed npn13G2 that lie in a neighbouring one's TRANS area.
+
+    Section 6.1 allows no shape but connecting metal in TRANS, and the kit's deck does not
+    check it between neighbouring PCells. Returns (intruder x, victim x, area in um2) for
+    each pair, with x the instances' origins in um.
+    """
+    layout = cell.layout()
+    trans_layer = layout.find_layer(*tech.layer("TRANS.drawing"))
+    units = [instance for instance in cell.each_inst() if instance.cell.name.startswith("npn13G2")]
+    if trans_layer is None or not units:
+        return []
+    connecting = {pair for name, pair in tech.layers().items() if name.startswith(CONNECTING_LAYERS)}
+    device_layers = [index for index in layout.layer_indexes()
+                     if (layout.get_info(index).layer, layout.get_info(index).datatype) not in connecting]
+    found = []
+    for victim in units:
+        trans = db.Region(victim.cell.begin_shapes_rec(trans_layer)).transformed(victim.cplx_trans)
+        for intruder in units:
+            if intruder == victim or not intruder.bbox().overlaps(victim.bbox()):
+                continue
+            shapes = db.Region()
+            for index in device_layers:
+                shapes += db.Region(intruder.cell.begin_shapes_rec(index)).transformed(intruder.cplx_trans)
+            overlap = (shapes & trans).area() * layout.dbu ** 2
+            if overlap > 0:
+                found.append((intruder.dcplx_trans.disp.x, victim.dcplx_trans.disp.x, overlap))
+    return found

@@ -100,3 +100,16 @@ def test_drawn_centroids(tmp_path):
         assert len(row["centroids"]) in (2, 4), name
         for group, centroid in row["centroids"].items():
             assert abs(centroid - row["centre"]) <= tech.DBU, (name, group, centroid, row["centre"])
+
+
+# TRANS areas of neighbouring units
+def test_trans_intrusions(tmp_path):
+    path = tmp_path / "trans.json"
+    klayout(tmp_path, "tests/klayout/trans.py", out=path)
+    found = json.loads(path.read_text())
+    assert found[f"{tech.rule('hbt_pitch_x'):.2f}"] == []
+    assert found["6.70"] == []
+    just_under = found["5.79"]
+    assert len(just_under) == 4, just_under
+    assert all(area > 0 for _, _, area in just_under)
+    assert len(found["4.46"]) == 4

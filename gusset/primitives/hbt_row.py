@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from gusset import pattern, tech
+from gusset import device, pattern, tech
 from gusset.circuit import Circuit
 from gusset.draw import box, label, metal, pad_size, via_stack
 from gusset.primitives.guard_ring import substrate_ring
@@ -114,6 +114,11 @@ def draw(layout, library, spec, labels=True, cell_name=None):
         unit = library.place(cell, "npn13G2", UNIT, x, 0.0)
         placed.append((name, x, unit))
         centres.setdefault(name, []).append(unit.instance.dcplx_trans.disp.x)
+    intrusions = device.trans_intrusions(cell)
+    if intrusions:
+        intruder, victim, area = intrusions[0]
+        raise ValueError(f"{spec.name}: the unit at x = {intruder:.3f} um puts {area:.4f} um2 into "
+                         f"the TRANS area of the unit at x = {victim:.3f} um")
     row_left = outline.left
     row_right = (len(spec.order) - 1) * pitch + outline.right
 
