@@ -255,8 +255,10 @@ def trans_intrusions(cell):
     layout = cell.layout()
     trans_layer = layout.find_layer(*tech.layer("TRANS.drawing"))
     units = [instance for instance in cell.each_inst() if instance.cell.name.startswith("npn13G2")]
-    if trans_layer is None or not units:
+    if not units:
         return []
+    if trans_layer is None:
+        raise DeviceError(f"{cell.name} holds npn13G2 units but no TRANS layer to check")
     connecting = {pair for name, pair in tech.layers().items() if name.startswith(CONNECTING_LAYERS)}
     device_layers = [index for index in layout.layer_indexes()
                      if (layout.get_info(index).layer, layout.get_info(index).datatype) not in connecting]
