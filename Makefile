@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 
 CONFIGS := signoff/primitives.toml signoff/correlator.toml
 
-.PHONY: all layouts netlists signoff test pytest rate review-runs update-netlists clean
+.PHONY: all layouts netlists signoff test pytest rate review-runs sizing crossings update-netlists clean
 
 all: layouts netlists signoff
 
@@ -25,16 +25,31 @@ signoff: layouts netlists
 	done
 
 pytest:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 test: pytest signoff
 
-rate: layouts
+rate: layouts netlists
 	signoff extract signoff/correlator.toml multiplier_core
-	$(PYTHON) scripts/simulation_rate.py
+	$(PYTHON) scripts/simulation_rate.py multiplier_core
+	$(PYTHON) scripts/simulation_rate.py correlator
 
 review-runs:
 	$(PYTHON) designs/correlator/study/review_runs.py
+
+sizing:
+	$(PYTHON) designs/correlator/sizing.py
+
+# outside CI: the gain bench at the crossings of signoff/crossings.toml, one folder each
+CROSSINGS := slow_cold lowest_gain
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		echo "== signoff sim signoff/crossings.toml gain --corner $$corner --schematic"; \
+		signoff sim signoff/crossings.toml gain --corner $$corner --schematic \
+			--out build/signoff/crossings.$$corner | tee build/crossings/gain_$$corner.txt || exit 1; \
+	done
 
 update-netlists: netlists
 	cp build/netlists/*.spice netlists/

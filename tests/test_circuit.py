@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from designs.correlator.circuit import multiplier_core
+from designs.correlator import sizing
+from designs.correlator.circuit import correlator, multiplier_core
 from designs.primitives import cells
 from gusset import views
 from gusset.circuit import Circuit, CircuitError
@@ -72,6 +73,35 @@ def test_multiplier_core():
     assert pins(core, "Q5", "C") == {"EA"}
     assert pins(core, "Q5", "B") == {"RFP"}
     assert core.current("TAIL") == pytest.approx(2e-3)
+
+
+def test_correlator_front_end():
+    circuit = correlator()
+    assert circuit.ports == ["RFP", "RFN", "TP", "TN", "IBIAS", "VDD", "VSS"]
+
+    # every device is a kit PCell, and the core is whole behind the coupling capacitors
+    core = {instance.name: instance for instance in multiplier_core().instances}
+    inside = {instance.name: instance for instance in circuit.instances if instance.name in core}
+    assert set(inside) == set(core)
+    assert pins(circuit, "Q1", "B") == {"TBP"} and pins(circuit, "Q5", "B") == {"RBP"}
+    for port, base in (("RFP", "RBP"), ("RFN", "RBN"), ("TP", "TBP"), ("TN", "TBN")):
+        capacitor = circuit.device(f"C{port}")[0]
+        assert capacitor.pcell == "cmim" and capacitor.pins == {"PLUS": port, "MINUS": base}
+
+    # thin oxide only at the tail, thick oxide wherever more than 1.2 V can stand
+    thin = {instance.name for instance in circuit.instances if instance.pcell in ("nmos", "pmos")}
+    assert thin == {"MTAIL", "MTDIODE"}
+    for sink in ("MSINKP", "MSINKN"):
+        assert circuit.device(sink)[0].pcell == "nmosHV"
+    assert circuit.device("MTAIL")[0].params == sizing.TAIL
+
+
+def test_correlator_netlist_has_no_ideal_element():
+    lines = views.spice(correlator(), GENERATOR).splitlines()
+    body = [line for line in lines[2:-1] if line.strip()]
+    assert body and all(line.startswith("X") for line in body)
+    models = {line.split()[-1 - len([word for word in line.split() if "=" in word])] for line in body}
+    assert models <= {"npn13G2", "sg13_lv_nmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 
 
 def test_committed_netlists(tmp_path):

@@ -1,0 +1,71 @@
+* Correlator conversion gain at 22, 25 and 29 GHz
+
+* RF 2 mVpp and template 700 mVpp differential, open-circuit, behind 50 ohm a side
+.param frequency=25e9 polarity=1
+.param rf_side=0.5m template_side=175m
+.param rf_signed={polarity*rf_side}
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 50u
+
+* template
+Vtp template_p 0 sin(0 {template_side} {frequency})
+Vtn template_n 0 sin(0 {-template_side} {frequency})
+Rtp template_p tp 50
+Rtn template_n tn 50
+
+* RF, in phase with the template when polarity is 1
+Vrp rf_p 0 sin(0 {rf_signed} {frequency})
+Vrn rf_n 0 sin(0 {-rf_signed} {frequency})
+Rrp rf_p rfp 50
+Rrn rf_n rfn 50
+
+Xdut rfp rfn tp tn ibias vdd 0 correlator
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set probes = ( v(rfp) v(rfn) v(tp) v(tn) v(vdd) v(xdut.midp) v(xdut.midn) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.shiftp) v(xdut.shiftn) v(xdut.followc) v(xdut.biasd) v(xdut.biasr) v(xdut.biasf) v(xdut.ngate) )
+
+* each frequency in phase and in antiphase, 5 ns each
+alterparam frequency=22e9
+alterparam polarity=1
+reset
+tran 0.5p 5n 0 0.5p
+wrdata gain_22g_in.txt $probes
+destroy all
+
+alterparam polarity=-1
+reset
+tran 0.5p 5n 0 0.5p
+wrdata gain_22g_anti.txt $probes
+destroy all
+
+alterparam frequency=25e9
+alterparam polarity=1
+reset
+tran 0.5p 5n 0 0.5p
+wrdata gain_25g_in.txt $probes
+destroy all
+
+alterparam polarity=-1
+reset
+tran 0.5p 5n 0 0.5p
+wrdata gain_25g_anti.txt $probes
+destroy all
+
+alterparam frequency=29e9
+alterparam polarity=1
+reset
+tran 0.5p 5n 0 0.5p
+wrdata gain_29g_in.txt $probes
+destroy all
+
+alterparam polarity=-1
+reset
+tran 0.5p 5n 0 0.5p
+wrdata gain_29g_anti.txt $probes
+.endc
+.end

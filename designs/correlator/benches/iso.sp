@@ -1,0 +1,30 @@
+* Correlator template to RF isolation at 25 GHz
+
+* template 700 mVpp differential behind 50 ohm a side, RF sources at 0 V
+.param frequency=25e9 template_side=175m
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 50u
+
+* template
+Vtp template_p 0 sin(0 {template_side} {frequency})
+Vtn template_n 0 sin(0 {-template_side} {frequency})
+Rtp template_p tp 50
+Rtn template_n tn 50
+
+* RF terminations
+Rrp rfp 0 50
+Rrn rfn 0 50
+
+Xdut rfp rfn tp tn ibias vdd 0 correlator
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set probes = ( v(rfp) v(rfn) v(tp) v(tn) v(vdd) v(xdut.midp) v(xdut.midn) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.shiftp) v(xdut.shiftn) v(xdut.followc) v(xdut.biasd) v(xdut.biasr) v(xdut.biasf) v(xdut.ngate) )
+tran 0.5p 5n 0 0.5p
+wrdata iso_25g.txt $probes
+.endc
+.end

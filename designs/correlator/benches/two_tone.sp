@@ -1,0 +1,32 @@
+* Correlator two-tone check, two 25 GHz sines at 40 mVpp
+
+* both inputs 40 mVpp differential and in phase, behind 50 ohm a side
+.param frequency=25e9 side=10m
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 50u
+
+* template
+Vtp template_p 0 sin(0 {side} {frequency})
+Vtn template_n 0 sin(0 {-side} {frequency})
+Rtp template_p tp 50
+Rtn template_n tn 50
+
+* RF
+Vrp rf_p 0 sin(0 {side} {frequency})
+Vrn rf_n 0 sin(0 {-side} {frequency})
+Rrp rf_p rfp 50
+Rrn rf_n rfn 50
+
+Xdut rfp rfn tp tn ibias vdd 0 correlator
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set probes = ( v(rfp) v(rfn) v(tp) v(tn) v(vdd) v(xdut.midp) v(xdut.midn) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.shiftp) v(xdut.shiftn) v(xdut.followc) v(xdut.biasd) v(xdut.biasr) v(xdut.biasf) v(xdut.ngate) )
+tran 0.5p 5n 0 0.5p
+wrdata two_tone_25g.txt $probes
+.endc
+.end

@@ -1,0 +1,950 @@
+"""Correlator sizing"""
+
+# Design values
+# The circuit description and the layout read every size and current from here.
+
+# currents (A)
+BIAS_CURRENT = 50e-6                 # into the IBIAS pin
+TAIL_CURRENT = 2e-3                  # multiplier tail I_T at tt
+RF_DEVICE_CURRENT = TAIL_CURRENT / 2
+QUAD_DEVICE_CURRENT = TAIL_CURRENT / 4
+FOLLOWER_CURRENT = 0.2e-3
+REPLICA_CURRENT = 0.2e-3             # template and RF bias stack
+TEMPLATE_RMS_CURRENT = 2e-3          # 25 GHz template current into the quad bases, for wire sizing
+RF_RMS_CURRENT = 0.05e-3             # largest RF input (20 mVpp) into the RF bases, for wire sizing
+
+# unit counts
+QUAD_UNITS = 2
+PAIR_UNITS = 4
+
+# targets at tt
+LOAD_RESISTANCE = 400.0              # R_L, ohm
+COUPLING_CAPACITANCE = 2e-12         # series capacitors of RF and template
+TAU1_LIMIT = 0.1e-9                  # 2 R_L C_int at the slow corner
+FT_FACTOR = 8                        # f_T over the highest signal frequency
+TOP_FREQUENCY = 29e9
+
+# device geometry, as PCell parameters
+LOAD = {"w": "4u", "l": "5.9u", "b": "0"}                  # R_L, rppd
+INTEGRATOR = {"w": "8u", "l": "8u"}                        # C_int, cmim
+COUPLING = {"w": "36.5u", "l": "36.5u"}                        # series capacitors, cmim
+BIAS_RESISTOR = {"w": "0.5u", "l": "6u", "b": "0"}         # base bias, rppd
+DROP_RESISTOR = {"w": "1u", "l": "0.9u", "b": "0"}         # template replica drop, rppd
+FOOT_RESISTOR = {"w": "1u", "l": "5.7u", "b": "0"}          # replica stack foot, rppd
+FOLLOWER_COLLECTOR = {"w": "2u", "l": "3.6u", "b": "0"}    # 500 ohm shared by both followers, rppd
+
+# mirrors: IBIAS into an hv nmos diode, hv pmos copies to the stack and the tail reference
+BIAS_DIODE = {"w": "4u", "l": "0.5u", "ng": "1"}           # sg13_hv_nmos, 50 uA
+FOLLOWER_SINK = {"w": "16u", "l": "0.5u", "ng": "4"}       # sg13_hv_nmos, 4 x 50 uA
+PMOS_SINK = {"w": "4u", "l": "0.5u", "ng": "1"}            # sg13_hv_nmos, 50 uA
+PMOS_DIODE = {"w": "20u", "l": "0.5u", "ng": "4"}          # sg13_hv_pmos, 50 uA
+REPLICA_SOURCE = {"w": "80u", "l": "0.5u", "ng": "16"}     # sg13_hv_pmos, 4 x 50 uA
+TAIL_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}         # sg13_hv_pmos, 50 uA
+TAIL_DIODE = {"w": "6u", "l": "1u", "ng": "1"}           # sg13_lv_nmos, 50 uA
+TAIL = {"w": "240u", "l": "1u", "ng": "60"}               # sg13_lv_nmos, I_T
+
+
+# Sizing runs
+# Everything below derives the design from the kit's models at each corner. Imports sit here so
+# that the design values stay at the top, and the circuit is imported inside functions because
+# it imports this module.
+
+import math  # noqa: E402
+import os  # noqa: E402
+import re  # noqa: E402
+import shutil  # noqa: E402
+import subprocess  # noqa: E402
+import sys  # noqa: E402
+import tomllib  # noqa: E402
+from dataclasses import dataclass  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+RUNS = os.path.join(ROOT, "build", "sizing")
+KIT = "ihp-sg13g2"
+LIMITS = "signoff/correlator.limits.toml"
+CROSSINGS = "signoff/crossings.toml"
+DOCUMENT = "doc/sizing.rst"
+GENERATOR = "designs/correlator/sizing.py"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+TEMPLATE_SIDE = 0.175                # template amplitude a side, 700 mVpp differential
+FT_PROBE = 20e9                      # f_T is |beta| at this frequency times the frequency
+CAPACITOR_PROBE = 1e9
+COUPLING_FREQUENCY = 22e9
+COUPLING_LIMIT = 5.0                 # ohm
+LOAD_PROBE = 1e-3
+BASE_GUESS = 0.2                     # emitter voltage of the first op, base at 1 V
+SWEEP_CURRENTS = [0.1e-3, 0.15e-3, 0.2e-3, 0.25e-3, 0.3e-3, 0.35e-3, 0.4e-3, 0.45e-3, 0.5e-3, 0.6e-3,
+                  0.7e-3, 0.8e-3, 1.0e-3, 1.25e-3, 1.5e-3, 2.0e-3, 2.5e-3, 3.0e-3, 4.0e-3]
+
+# kit corner libraries and the corner field that names each section
+LIBRARIES = {
+    "cornerMOSlv.lib": ("mos", "process"),
+    "cornerMOShv.lib": ("mos", "process"),
+    "cornerHBT.lib": ("hbt", "hbt"),
+    "cornerRES.lib": ("res", "res"),
+    "cornerCAP.lib": ("cap", "cap"),
+}
+PASSIVE_LIBRARIES = ("cornerRES.lib", "cornerCAP.lib")
+HBT_LIBRARIES = ("cornerHBT.lib",)
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# Corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    hbt: str
+    res: str
+    cap: str
+    temp: float
+    vdd: float
+    locked: bool
+
+    @property
+    def kelvin(self):
+        return self.temp + ZERO_CELSIUS
+
+
+def read_toml(path):
+    try:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is not valid TOML: {error}") from None
+
+
+def corners():
+    """The locked corners, then the crossings."""
+    found = []
+    for path, locked in ((LIMITS, True), (CROSSINGS, False)):
+        tables = read_toml(path).get("corner")
+        if not tables:
+            raise SizingError(f"{path} holds no [[corner]] table")
+        for table in tables:
+            try:
+                entry = Corner(str(table["name"]), str(table["process"]), str(table["hbt"]), str(table["res"]),
+                               str(table["cap"]), float(table["temp"]), float(table["vdd"]), locked)
+            except KeyError as error:
+                raise SizingError(f"{path}: a corner has no {error.args[0]}") from None
+            if any(other.name == entry.name for other in found):
+                raise SizingError(f"{path}: corner {entry.name} is named twice")
+            found.append(entry)
+    return found
+
+
+def corner(name):
+    for entry in corners():
+        if entry.name == name:
+            return entry
+    raise SizingError(f"no corner named {name!r} in {LIMITS} or {CROSSINGS}")
+
+
+def supply_limit():
+    """The locked supply current row, in A."""
+    for row in read_toml(LIMITS).get("spec", []):
+        if row.get("name") == "supply_current":
+            if row.get("unit") != "mA" or "max" not in row:
+                raise SizingError(f"{LIMITS}: supply_current has no maximum in mA")
+            return float(row["max"]) * 1e-3
+    raise SizingError(f"{LIMITS} has no supply_current row")
+
+
+# ngspice runner
+
+def kit():
+    """The kit's ngspice folder, after checking that the kit and ngspice are there."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SizingError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH")
+    folder = os.path.join(pdk, KIT, "libs.tech", "ngspice")
+    for path in [os.path.join(folder, ".spiceinit")] + [os.path.join(folder, "models", name) for name in LIBRARIES]:
+        if not os.path.isfile(path):
+            raise SizingError(f"{path} is missing; check PDK_ROOT")
+    return folder
+
+
+def model_lines(entry, libraries):
+    models = os.path.join(kit(), "models")
+    lines = []
+    for library in libraries:
+        prefix, field = LIBRARIES[library]
+        lines.append(f".lib {os.path.join(models, library)} {prefix}_{getattr(entry, field)}")
+    lines.append(f".temp {entry.temp:g}")
+    return lines
+
+
+def simulate(case, entry, title, netlist, control, libraries=tuple(LIBRARIES), files=None):
+    """Run one deck in build/sizing/<case> and return its log."""
+    # empty the run folder and copy the kit's .spiceinit beside the deck
+    ngspice = kit()
+    folder = os.path.join(RUNS, case)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    shutil.copy(os.path.join(ngspice, ".spiceinit"), folder)
+    for name, text in (files or {}).items():
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+
+    # write the deck
+    deck = [f"* {title}"] + model_lines(entry, libraries) + list(netlist)
+    deck += [".control", "set num_threads=1"] + list(control) + [".endc", ".end"]
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+
+    # run ngspice on one thread and check its log
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    path = os.path.join(folder, "ngspice.log")
+    with open(path, "w") as handle:
+        handle.write(log)
+    relative = os.path.relpath(path, ROOT)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice ended with code {result.returncode}; see {relative}")
+    for line in log.splitlines():
+        if line.strip().lower().startswith("error"):
+            raise SizingError(f"ngspice reported {line.strip()!r}; see {relative}")
+    return Log(log, relative)
+
+
+@dataclass(frozen=True)
+class Log:
+    text: str
+    path: str
+
+    def value(self, name):
+        """The number that the deck printed as 'name = value'."""
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", self.text, re.MULTILINE)
+        if not found:
+            raise SizingError(f"ngspice printed no {name}; see {self.path}")
+        if len(found) > 1:
+            raise SizingError(f"ngspice printed {name} {len(found)} times; see {self.path}")
+        return finite(found[0], name, self.path)
+
+    def model(self, name):
+        """A model parameter from a showmod listing."""
+        found = re.findall(rf"^\s+{re.escape(name)}\s+(\S+)\s*$", self.text, re.MULTILINE)
+        if len(found) != 1:
+            raise SizingError(f"showmod listed model parameter {name} {len(found)} times, not once; "
+                              f"see {self.path}")
+        return finite(found[0], name, self.path)
+
+
+def finite(text, name, path):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"{name} is not a number: {text!r}; see {path}") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{name} is not finite: {text!r}; see {path}")
+    return value
+
+
+def echo(name, expression):
+    """Control lines that print an expression as 'name = value'."""
+    return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+
+
+# Unit figures
+
+@dataclass(frozen=True)
+class Unit:
+    current: float               # collector current, A
+    collector_emitter: float     # V
+    base_emitter: float          # V, at the terminals
+    transconductance: float      # S, the model's operating-point g_m
+    emitter_resistance: float    # ohm, the model's re at the corner temperature
+    transit_frequency: float     # Hz
+
+    @property
+    def slope_voltage(self):
+        """I_C / g_m, the model's V'."""
+        return self.current / self.transconductance
+
+
+def units(entry, points, case):
+    """Figures of one npn13G2 unit (Nx=1) at each (collector current, V_CE) point.
+
+    The emitter is fed by a current source and the base sits at 1 V. A first op with the emitter
+    source at the wanted current finds the base current and the emitter voltage. Twice over, the
+    emitter source then adds the base current, the collector source moves to the emitter voltage
+    plus V_CE, and the op is run again. An AC run at FT_PROBE, with the emitter grounded through
+    1 F, gives f_T = |i_c / i_b| FT_PROBE.
+    """
+    netlist = ["VB b 0 dc 1 ac 1", "IE e 0 1e-4", "CE e 0 1", "VC c 0 2", "X1 c b e 0 npn13G2 Nx=1"]
+    control = ["showmod q.x1.qnpn13g2 : re xre tnom"]
+    for index, (current, collector_emitter) in enumerate(points):
+        control += [f"alter ie dc = {current:.6g}", f"alter vc dc = {BASE_GUESS + collector_emitter:.6g}", "op"]
+        for _ in range(2):
+            control += [f"let collector = v(e) + {collector_emitter:.6g}",
+                        f"let emitter = {current:.6g} + @q.x1.qnpn13g2[ib]",
+                        "alter vc dc = $&collector", "alter ie dc = $&emitter", "op"]
+        control += echo(f"ic{index}", "@q.x1.qnpn13g2[ic]")
+        control += echo(f"gm{index}", "@q.x1.qnpn13g2[gm]")
+        control += echo(f"vbe{index}", "v(b) - v(e)")
+        control += echo(f"vce{index}", "v(c) - v(e)")
+        control += [f"ac lin 1 {FT_PROBE:g} {FT_PROBE:g}"]
+        control += echo(f"ft{index}", f"mag(i(vc) / i(vb)) * {FT_PROBE:g}")
+    log = simulate(case, entry, f"npn13G2 unit figures, corner {entry.name}", netlist, control, HBT_LIBRARIES)
+
+    # scale re of the model card to the corner as (T / tnom)^xre, as the model does
+    tnom = log.model("tnom") + ZERO_CELSIUS
+    emitter_resistance = log.model("re") * (entry.kelvin / tnom) ** log.model("xre")
+
+    # read each point and check that it landed where it was asked to
+    found = []
+    for index, (current, collector_emitter) in enumerate(points):
+        unit = Unit(log.value(f"ic{index}"), log.value(f"vce{index}"), log.value(f"vbe{index}"),
+                    log.value(f"gm{index}"), emitter_resistance, log.value(f"ft{index}"))
+        if unit.transconductance <= 0 or unit.transit_frequency <= 0:
+            raise SizingError(f"point {index} has a g_m or f_T that is not positive; see {log.path}")
+        if abs(unit.current / current - 1) > 0.01 or abs(unit.collector_emitter - collector_emitter) > 5e-3:
+            raise SizingError(f"point {index} settled at {unit.current:.4g} A and {unit.collector_emitter:.4g} V, "
+                              f"not {current:.4g} A and {collector_emitter:.4g} V; see {log.path}")
+        found.append(unit)
+    return found
+
+
+def unit(entry, current, collector_emitter, case):
+    return units(entry, [(current, collector_emitter)], case)[0]
+
+
+# Relations
+
+def thermal_voltage(temperature):
+    """kT/q at a temperature in C."""
+    return BOLTZMANN * (temperature + ZERO_CELSIUS) / CHARGE
+
+
+def multiplier_output(tail_current, template, rf, temperature):
+    """I_A - I_B of the ideal four-quadrant multiplier.
+
+    I_A - I_B = I_T tanh(x / 2V_T) tanh(y' / 2V_T), with x the differential template voltage and
+    y' the differential RF voltage at the intrinsic junctions. This is the bipolar form of the
+    thesis's multiplier (Design of Analog Correlator for 22-29 GHz UWB Vehicular Radar System,
+    Section 4.1, equation 4.14).
+    """
+    twice = 2 * thermal_voltage(temperature)
+    return tail_current * math.tanh(template / twice) * math.tanh(rf / twice)
+
+
+def degenerated_transconductance(transconductance, emitter_resistance):
+    """g_m / (1 + g_m r_E) of a pair whose devices each carry r_E."""
+    return transconductance / (1 + transconductance * emitter_resistance)
+
+
+def rf_transconductance(rf_unit):
+    """G_m,RF of the RF pair, each device PAIR_UNITS units in parallel.
+
+    A device has PAIR_UNITS times the unit's g_m and the unit's r_E divided by PAIR_UNITS
+    (Design of Analog Correlator for 22-29 GHz UWB Vehicular Radar System, Section 4.1, with
+    the HBT emitter resistance added).
+    """
+    return degenerated_transconductance(PAIR_UNITS * rf_unit.transconductance,
+                                        rf_unit.emitter_resistance / PAIR_UNITS)
+
+
+def multiplier_constant(rf_gm, quad_unit):
+    """K of I_A - I_B = K x y for small template x and RF y, with r_E in every device.
+
+    Each quad pair is a degenerated pair with G_m,q(I) = g_m,q / (1 + g_m,q r_E,q) and
+    g_m,q = I / 2V', so I_A - I_B = [G_m,q(I_EA) - G_m,q(I_EB)] x. For small y,
+    I_EA - I_EB = G_m,RF y and dG_m,q/dI = 1 / (2V' (1 + g_m,q r_E,q)^2), so
+    K = G_m,RF / (2V' (1 + g_m,q r_E,q)^2). V' = I_C / g_m of the model replaces kT/q.
+    The product g_m,q r_E,q of a device equals that of one unit at the device's current over
+    QUAD_UNITS. This is Section 4.1, equation 4.14 of Design of Analog Correlator for 22-29 GHz
+    UWB Vehicular Radar System, with r_E included.
+    """
+    degeneration = 1 + quad_unit.transconductance * quad_unit.emitter_resistance
+    return rf_gm / (2 * quad_unit.slope_voltage * degeneration ** 2)
+
+
+def ideal_multiplier_constant(tail_current, temperature):
+    """I_T / (4 V_T^2), the small-signal K of the tanh form without r_E and with V' = kT/q."""
+    return tail_current / (4 * thermal_voltage(temperature) ** 2)
+
+
+def conversion_gain(rf_gm, load):
+    """(2/pi) G_m,RF R_L, the DC at the output over the RF amplitude.
+
+    The template switches the quad fully, so a sinusoidal RF current is multiplied by a square
+    wave in phase with it, whose mean product is 2/pi (Design of Analog Correlator for 22-29 GHz
+    UWB Vehicular Radar System, Section 4.3).
+    """
+    return 2 / math.pi * rf_gm * load
+
+
+def decibels(ratio):
+    return 20 * math.log10(ratio)
+
+
+def hold_voltage(stage2_gm, hold_capacitance, follower_gain, load, charge):
+    """V_hold = (g_m2 / C_h) A_f R_L Q, with Q the integral of I_A - I_B.
+
+    Stage 1 is a lowpass whose impulse response has an area of R_L, so stage 2 integrates
+    A_f R_L Q through g_m2 onto C_h. This is the hold relation V_c = (1/C) integral (I_A - I_B) dt
+    of Design of Analog Correlator for 22-29 GHz UWB Vehicular Radar System, Section 4.5,
+    equations 4.34 and 4.36, carried through one more stage.
+    """
+    return stage2_gm / hold_capacitance * follower_gain * load * charge
+
+
+def integrator_time_constant(load, integrator):
+    """tau1 = 2 R_L C_int, with C_int across the two outputs."""
+    return 2 * load * integrator
+
+
+# Passives
+
+@dataclass(frozen=True)
+class Passives:
+    load: float            # R_L, ohm
+    integrator: float      # C_int, F
+    coupling: float        # F
+    reactance: float       # coupling capacitor at COUPLING_FREQUENCY, ohm
+
+    @property
+    def time_constant(self):
+        return integrator_time_constant(self.load, self.integrator)
+
+
+def passives(entry, case=None):
+    """R_L from an op at LOAD_PROBE, the capacitors from AC runs at 1 and 22 GHz."""
+    from gusset.circuit import Instance
+
+    netlist = [
+        f"ILOAD 0 load {LOAD_PROBE:g}",
+        Instance("LOAD", "rppd", LOAD, {"PLUS": "load", "MINUS": "0"}).spice("0"),
+        "VINT integrator 0 dc 0 ac 1",
+        Instance("INT", "cmim", INTEGRATOR, {"PLUS": "integrator", "MINUS": "0"}).spice("0"),
+        "VCOUPLE coupling 0 dc 0 ac 1",
+        Instance("COUPLE", "cmim", COUPLING, {"PLUS": "coupling", "MINUS": "0"}).spice("0"),
+    ]
+    control = ["op"] + echo("load", f"v(load) / {LOAD_PROBE:g}")
+    control += [f"ac lin 1 {CAPACITOR_PROBE:g} {CAPACITOR_PROBE:g}"]
+    control += echo("integrator", f"imag(-i(vint)) / (2 * pi * {CAPACITOR_PROBE:g})")
+    control += echo("coupling", f"imag(-i(vcouple)) / (2 * pi * {CAPACITOR_PROBE:g})")
+    control += [f"ac lin 1 {COUPLING_FREQUENCY:g} {COUPLING_FREQUENCY:g}"]
+    control += echo("reactance", "-imag(1 / (-i(vcouple)))")
+    control += echo("frequency", "real(frequency)")
+    log = simulate(case or f"passives_{entry.name}", entry, f"Passives, corner {entry.name}", netlist, control,
+                   PASSIVE_LIBRARIES)
+    if abs(log.value("frequency") / COUPLING_FREQUENCY - 1) > 1e-6:
+        raise SizingError(f"the AC run ended at {log.value('frequency'):g} Hz; see {log.path}")
+    found = Passives(log.value("load"), log.value("integrator"), log.value("coupling"), log.value("reactance"))
+    if min(found.load, found.integrator, found.coupling, found.reactance) <= 0:
+        raise SizingError(f"a passive value is not positive: {found}; see {log.path}")
+    return found
+
+
+# Stage 1 operating point
+
+NODES = ["biast", "biasr", "biasf", "tbp", "rbp", "ea", "tail", "midp", "shiftp"]
+DEVICES = {
+    "tail_current": "@n.xdut.xmtail.nsg13_lv_nmos[ids]",
+    "tail_vdsat": "@n.xdut.xmtail.nsg13_lv_nmos[vdss]",
+    "replica_vds": "@n.xdut.xmpreplica.nsg13_hv_pmos[vds]",
+    "replica_vdsat": "@n.xdut.xmpreplica.nsg13_hv_pmos[vdss]",
+    "quad_current": "@q.xdut.xaq1_1.qnpn13g2[ic]",
+    "rf_current": "@q.xdut.xbq5_1.qnpn13g2[ic]",
+    "follower_current": "@q.xdut.xqfollowp.qnpn13g2[ic]",
+    "replica_current": "@q.xdut.xqrreplica.qnpn13g2[ic]",
+}
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    corner: Corner
+    voltages: dict         # node name to volts
+    tail_current: float
+    tail_vdsat: float
+    supply_current: float  # from VDD, IBIAS included
+    follower_collector: float
+    replica_vds: float     # XMPREPLICA, magnitudes as PSP reports them
+    replica_vdsat: float
+    quad_current: float    # one unit of each kind, A
+    rf_current: float
+    follower_current: float
+    replica_current: float
+
+    @property
+    def quad_collector_emitter(self):
+        return self.voltages["midp"] - self.voltages["ea"]
+
+    @property
+    def rf_collector_emitter(self):
+        return self.voltages["ea"] - self.voltages["tail"]
+
+    @property
+    def follower_collector_emitter(self):
+        return self.follower_collector - self.voltages["shiftp"]
+
+    @property
+    def replica_base_emitter(self):
+        return self.voltages["biasr"] - self.voltages["biasf"]
+
+    @property
+    def base_collector_peak(self):
+        """Quad base-collector bias at the template peak."""
+        return self.voltages["tbp"] + TEMPLATE_SIDE - self.voltages["midp"]
+
+    @property
+    def tail_drain_source(self):
+        return self.voltages["tail"]
+
+    @property
+    def replica_headroom(self):
+        return self.corner.vdd - self.voltages["biast"]
+
+    @property
+    def replica_saturated(self):
+        return self.replica_vds > self.replica_vdsat
+
+
+def operating_point(entry, case=None):
+    """Stage 1 at rest, from the correlator subcircuit that the circuit description writes."""
+    from designs.correlator.circuit import correlator
+    from gusset.views import spice
+
+    circuit = correlator()
+    follower = circuit.device("QFOLLOWP")[0].pins["C"].lower()
+    netlist = [
+        ".include correlator.spice",
+        f"Vdd vdd 0 {entry.vdd:g}",
+        f"Ibias vdd ibias {BIAS_CURRENT:g}",
+        "Rrfp rfp 0 50",
+        "Rrfn rfn 0 50",
+        "Rtp tp 0 50",
+        "Rtn tn 0 50",
+        "Xdut rfp rfn tp tn ibias vdd 0 correlator",
+    ]
+    control = ["op"]
+    for node in NODES:
+        control += echo(node, f"v(xdut.{node})")
+    control += echo("supply_current", "-i(vdd)")
+    control += echo("follower_collector", "v(vdd)" if follower == "vdd" else f"v(xdut.{follower})")
+    for name, vector in DEVICES.items():
+        control += echo(name, vector)
+    files = {"correlator.spice": spice(circuit, f"{GENERATOR} from designs/correlator/circuit.py")}
+    log = simulate(case or f"op_{entry.name}", entry, f"Stage 1 operating point, corner {entry.name}", netlist,
+                   control, files=files)
+    values = {name: log.value(name) for name in list(DEVICES) + ["supply_current", "follower_collector"]}
+    return OperatingPoint(entry, {node: log.value(node) for node in NODES}, **values)
+
+
+# Corner derivation
+
+ROLES = ["quad at rest", "quad on", "RF", "follower", "replica"]
+SIGNAL_ROLES = ["quad at rest", "quad on", "RF"]
+
+
+def ft_limit():
+    return FT_FACTOR * TOP_FREQUENCY
+
+
+@dataclass(frozen=True)
+class Derivation:
+    corner: Corner
+    passives: Passives
+    point: OperatingPoint
+    quad: Unit             # design current, quad V_CE from the op
+    rf: Unit               # design current, RF V_CE from the op
+    roles: dict            # role to Unit at the op's own currents
+    sweep: list            # Units over SWEEP_CURRENTS at the quad V_CE
+
+    @property
+    def rf_gm(self):
+        return rf_transconductance(self.rf)
+
+    @property
+    def constant(self):
+        return multiplier_constant(self.rf_gm, self.quad)
+
+    @property
+    def ideal_constant(self):
+        return ideal_multiplier_constant(TAIL_CURRENT, self.corner.temp)
+
+    @property
+    def gain(self):
+        return conversion_gain(self.rf_gm, self.passives.load)
+
+    def ft_met(self, role):
+        return self.roles[role].transit_frequency > ft_limit()
+
+    @property
+    def peak(self):
+        return max(self.sweep, key=lambda entry: entry.transit_frequency)
+
+    def current_for_limit(self):
+        """The smallest unit current on the sweep that meets the f_T rule, interpolated, or None."""
+        for below, above in zip(self.sweep, self.sweep[1:]):
+            if below.transit_frequency > ft_limit():
+                return below.current
+            if above.transit_frequency > ft_limit():
+                share = (ft_limit() - below.transit_frequency) / (above.transit_frequency - below.transit_frequency)
+                return below.current + share * (above.current - below.current)
+        return None
+
+
+def derive(entry, prefix=""):
+    print(f"{entry.name}: passives", flush=True)
+    found = passives(entry, f"{prefix}passives_{entry.name}")
+    print(f"{entry.name}: stage 1 operating point", flush=True)
+    point = operating_point(entry, f"{prefix}op_{entry.name}")
+    print(f"{entry.name}: unit figures and f_T sweep", flush=True)
+    # design currents, then the op's own, then the sweep; the replica is diode-connected
+    points = [
+        (QUAD_DEVICE_CURRENT / QUAD_UNITS, point.quad_collector_emitter),
+        (RF_DEVICE_CURRENT / PAIR_UNITS, point.rf_collector_emitter),
+        (point.quad_current, point.quad_collector_emitter),
+        (point.tail_current / 4, point.quad_collector_emitter),
+        (point.rf_current, point.rf_collector_emitter),
+        (point.follower_current, point.follower_collector_emitter),
+        (point.replica_current, point.replica_base_emitter),
+    ]
+    points += [(current, point.quad_collector_emitter) for current in SWEEP_CURRENTS]
+    figures = units(entry, points, f"{prefix}units_{entry.name}")
+    return Derivation(entry, found, point, figures[0], figures[1], dict(zip(ROLES, figures[2:7])), figures[7:])
+
+
+# Document
+
+def list_table(headers, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [headers] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def label(entry):
+    return entry.name if entry.locked else f"{entry.name} (crossing)"
+
+
+def corner_text(entry):
+    return (f"mos_{entry.process}, hbt_{entry.hbt}, res_{entry.res}, cap_{entry.cap}, "
+            f"{entry.temp:g} C, {entry.vdd:g} V")
+
+
+def document(results):
+    limit = ft_limit()
+    by_name = {result.corner.name: result for result in results}
+    if "tt" not in by_name or "slow" not in by_name:
+        raise SizingError(f"{LIMITS} must hold the corners tt and slow")
+    typical = by_name["tt"]
+    slow = by_name["slow"]
+    lines = [
+        f'.. Generated by {GENERATOR} with "make sizing"; edit the generator, not this file.',
+        "",
+        "Sizing",
+        "======",
+        "",
+        "Stage 1 of the correlator is an npn13G2 Gilbert quad over an npn13G2 RF pair. Each quad device "
+        f"has {QUAD_UNITS} Nx = 1 units and carries {QUAD_DEVICE_CURRENT * 1e3:g} mA at rest, and each RF "
+        f"device has {PAIR_UNITS} units and carries {RF_DEVICE_CURRENT * 1e3:g} mA from a "
+        f"{TAIL_CURRENT * 1e3:g} mA tail. The loads R_L are rppd resistors, and C_int (cap_cmim) "
+        "across MIDP and MIDN filters the product. This page derives the gain, the time constant and "
+        "the transit frequencies at every corner from the kit's models.",
+        "",
+        f'You regenerate it with ``make sizing``, which runs ``python3 {GENERATOR}``. The generator reads '
+        f"the corners from {LIMITS} and {CROSSINGS}, writes each ngspice deck into its own folder under "
+        "build/sizing, and runs it on one thread with the kit's .spiceinit and corner libraries from "
+        "``PDK_ROOT``. It stops with an error if the kit or ngspice is missing, if ngspice fails or "
+        "reports an error, or if a printed value is missing or not finite. tests/test_sizing.py holds "
+        "each relation against one simulation.",
+        "",
+        "Relations",
+        "---------",
+        "",
+        "The multiplier follows the four-quadrant form of Design of Analog Correlator for 22-29 GHz UWB "
+        "Vehicular Radar System (Section 4.1, equation 4.14) in bipolar terms. Here x is the differential "
+        "template voltage and y' the differential RF voltage at the intrinsic base-emitter junctions:",
+        "",
+        ".. math::",
+        "",
+        r"   I_A - I_B = I_T \tanh\frac{x}{2V_T} \tanh\frac{y'}{2V_T}",
+        "",
+        "The emitter resistance r_E of the model degenerates every device. An RF device has "
+        f"{PAIR_UNITS} units in parallel, so its g_m is {PAIR_UNITS} times a unit's and its r_E is a "
+        f"unit's divided by {PAIR_UNITS}:",
+        "",
+        ".. math::",
+        "",
+        r"   G_{m,RF} = \frac{g_m}{1 + g_m r_E}",
+        "",
+        "For small inputs I_A - I_B = K x y. Each quad pair is itself a degenerated pair whose "
+        "G_m,q = g_m,q / (1 + g_m,q r_E,q) grows with its emitter current, with g_m,q = I / 2V'. The RF "
+        "pair splits the tail as I_EA - I_EB = G_m,RF y, so",
+        "",
+        ".. math::",
+        "",
+        r"   K = \frac{G_{m,RF}}{2 V'_q \, (1 + g_{m,q} r_{E,q})^2}",
+        "",
+        f"where V'_q = I_C / g_m of a quad unit in the model. At tt V' is {typical.quad.slope_voltage * 1e3:.1f} mV "
+        f"against kT/q of {thermal_voltage(typical.corner.temp) * 1e3:.1f} mV, and it replaces kT/q throughout. "
+        "Without r_E and with V' = kT/q, K falls back to the ideal I_T / 4V_T^2.",
+        "",
+        "The 700 mVpp template switches the quad fully. For a sinusoidal RF input the output then holds "
+        "the RF current times a square wave in phase with it, and the conversion gain (DC at MIDP - MIDN "
+        "over the RF amplitude, Section 4.3 of the thesis) is",
+        "",
+        ".. math::",
+        "",
+        r"   A_c = \frac{2}{\pi} G_{m,RF} R_L",
+        "",
+        "Stage 1 is a lowpass with tau1 = 2 R_L C_int, whose impulse response has an area of R_L. Stage 2 "
+        "integrates its output through the followers (gain A_f) and g_m2 onto C_h, so the held voltage "
+        "does not depend on tau1 as long as the window stays open for 5 tau1 after the pulse. This is "
+        "the thesis's hold relation (Section 4.5, equations 4.34 and 4.36) carried through one more stage:",
+        "",
+        ".. math::",
+        "",
+        r"   V_{hold} = \frac{g_{m2}}{C_h} A_f R_L Q, \qquad Q = \int (I_A - I_B) \, dt",
+        "",
+        "Corners",
+        "-------",
+        "",
+        f"The first {sum(result.corner.locked for result in results)} corners are the locked ones. The "
+        "crossings are run beside them because the supply and temperature ranges allow them.",
+        "",
+    ]
+    lines += list_table(["Corner", "Libraries, temperature, VDD"],
+                        [[label(result.corner), corner_text(result.corner)] for result in results])
+    lines += [
+        "",
+        "Unit figures",
+        "------------",
+        "",
+        f"Every figure below is for one npn13G2 unit (Nx = 1) at the design current of "
+        f"{QUAD_DEVICE_CURRENT / QUAD_UNITS * 1e3:g} mA (quad) and {RF_DEVICE_CURRENT / PAIR_UNITS * 1e3:g} mA "
+        "(RF), at the V_CE that the stage 1 operating point gives at the corner. g_m is the model's "
+        "operating-point value. r_E is the model card's re scaled to the corner temperature by "
+        "(T / tnom)^xre, and the rise from self-heating is ignored. f_T is the magnitude of i_c / i_b times "
+        f"{FT_PROBE / 1e9:g} GHz, with the collector and base at DC sources and the emitter fed by a "
+        "current source and grounded for AC through 1 F.",
+        "",
+    ]
+    rows = []
+    for result in results:
+        for role, figure in (("quad", result.quad), ("RF", result.rf)):
+            rows.append([label(result.corner), role, f"{figure.current * 1e3:.3f}", f"{figure.collector_emitter:.3f}",
+                         f"{figure.base_emitter:.4f}", f"{figure.transconductance * 1e3:.2f}",
+                         f"{figure.slope_voltage * 1e3:.1f}", f"{figure.emitter_resistance:.1f}",
+                         f"{figure.transit_frequency / 1e9:.0f}"])
+    lines += list_table(["Corner", "Unit", "I_C (mA)", "V_CE (V)", "V_BE (V)", "g_m (mS)", "V' (mV)", "r_E (ohm)",
+                         "f_T (GHz)"], rows)
+    lines += ["", f"The unit decks were run by {GENERATOR} in build/sizing/units_<corner> with the kit's "
+              "cornerHBT.lib section of each corner.", ""]
+
+    lines += [
+        "Gain",
+        "----",
+        "",
+        f"G_m,RF and K use the unit figures above and I_T = {TAIL_CURRENT * 1e3:g} mA. The ideal K beside "
+        "them shows how much r_E and V' cost.",
+        "",
+    ]
+    rows = []
+    for result in results:
+        rows.append([label(result.corner), f"{result.rf_gm * 1e3:.2f}", f"{result.constant:.3f}",
+                     f"{result.ideal_constant:.3f}", f"{result.ideal_constant / result.constant:.2f}",
+                     f"{result.passives.load:.0f}", f"{result.gain:.2f}", f"{decibels(result.gain):.1f}"])
+    lines += list_table(["Corner", "G_m,RF (mS)", "K (A/V^2)", "I_T / 4V_T^2 (A/V^2)", "Ideal over K",
+                         "R_L (ohm)", "(2/pi) G_m,RF R_L", "Gain (dB)"], rows)
+    worst = min(results, key=lambda result: result.gain)
+    lines += [
+        "",
+        f"{GENERATOR} computed this table from the unit decks and the passive decks. The lowest "
+        f"conversion gain is {decibels(worst.gain):.1f} dB at {worst.corner.name}. The gain bench "
+        "(designs/correlator/benches/gain.sp) includes the high-frequency loss and the 50 ohm source, "
+        "so it reads below the formula. tests/test_sizing.py requires the bench at tt to lie between "
+        "3 dB below and 1 dB above the formula.",
+        "",
+    ]
+
+    lines += [
+        "Passives",
+        "--------",
+        "",
+        f"R_L is read from an op with {LOAD_PROBE * 1e3:g} mA through one load, and each capacitance from "
+        f"an AC run at {CAPACITOR_PROBE / 1e9:g} GHz. The coupling reactance is taken at "
+        f"{COUPLING_FREQUENCY / 1e9:g} GHz from the same run, series resistance of the model included. "
+        f"tau1 must be at most {TAU1_LIMIT * 1e9:g} ns at the slow corner, and the coupling reactance must "
+        f"be below {COUPLING_LIMIT:g} ohm at every corner.",
+        "",
+    ]
+    rows = []
+    for result in results:
+        found = result.passives
+        rows.append([label(result.corner), f"{found.load:.1f}", f"{found.integrator * 1e15:.1f}",
+                     f"{found.time_constant * 1e12:.1f}", f"{found.coupling * 1e12:.3f}", f"{found.reactance:.2f}"])
+    lines += list_table(["Corner", "R_L (ohm)", "C_int (fF)", "tau1 (ps)", "Coupling (pF)",
+                         "Coupling reactance (ohm)"], rows)
+    lines += [
+        "",
+        f"The passive decks were run by {GENERATOR} in build/sizing/passives_<corner> with the kit's "
+        f"cornerRES.lib and cornerCAP.lib sections. At the slow corner tau1 is "
+        f"{slow.passives.time_constant * 1e12:.1f} ps against the limit of {TAU1_LIMIT * 1e12:.0f} ps, and R_L "
+        f"at tt is {typical.passives.load:.1f} ohm against the design value of {LOAD_RESISTANCE:g} ohm.",
+        "",
+    ]
+
+    lines += [
+        "Operating point",
+        "---------------",
+        "",
+        "The op deck includes the correlator subcircuit that the circuit description writes, with "
+        f"VDD at the corner's supply, {BIAS_CURRENT * 1e6:g} uA into IBIAS from VDD and 50 ohm from each "
+        "input to ground. The supply current includes IBIAS. The quad base-collector bias is taken at the "
+        f"template peak, V(TBP) + {TEMPLATE_SIDE * 1e3:g} mV - V(MIDP), and a positive value is a forward "
+        "bias. The replica source XMPREPLICA is saturated when its vds exceeds its vdss, both as the PSP "
+        "model reports them.",
+        "",
+    ]
+    quantities = [("V(BIAST) (V)", lambda point: f"{point.voltages['biast']:.3f}"),
+                  ("V(BIASR) (V)", lambda point: f"{point.voltages['biasr']:.3f}"),
+                  ("V(TBP) (V)", lambda point: f"{point.voltages['tbp']:.3f}"),
+                  ("V(RBP) (V)", lambda point: f"{point.voltages['rbp']:.3f}"),
+                  ("V(EA) (V)", lambda point: f"{point.voltages['ea']:.3f}"),
+                  ("V(TAIL) (V)", lambda point: f"{point.voltages['tail']:.3f}"),
+                  ("V(MIDP) (V)", lambda point: f"{point.voltages['midp']:.3f}"),
+                  ("V(SHIFTP) (V)", lambda point: f"{point.voltages['shiftp']:.3f}"),
+                  ("Tail current I_T (mA)", lambda point: f"{point.tail_current * 1e3:.3f}"),
+                  ("Supply current (mA)", lambda point: f"{point.supply_current * 1e3:.3f}"),
+                  ("Quad V_CE (V)", lambda point: f"{point.quad_collector_emitter:.3f}"),
+                  ("RF V_CE (V)", lambda point: f"{point.rf_collector_emitter:.3f}"),
+                  ("Quad V_BC at template peak (V)", lambda point: f"{point.base_collector_peak:+.3f}"),
+                  ("Tail V_DS, vdss (V)", lambda point: f"{point.tail_drain_source:.3f}, {point.tail_vdsat:.3f}"),
+                  ("Replica headroom VDD - V(BIAST) (V)", lambda point: f"{point.replica_headroom:.3f}"),
+                  ("XMPREPLICA vds, vdss (V)",
+                   lambda point: f"{point.replica_vds:.3f}, {point.replica_vdsat:.3f}"),
+                  ("XMPREPLICA saturated", lambda point: "yes" if point.replica_saturated else "no")]
+    rows = [[name] + [show(result.point) for result in results] for name, show in quantities]
+    lines += list_table(["Quantity"] + [label(result.corner) for result in results], rows)
+    forward = max(results, key=lambda result: result.point.base_collector_peak)
+    starved = min(results, key=lambda result: result.point.tail_current)
+    lines += [
+        "",
+        f"The op decks were run by {GENERATOR} in build/sizing/op_<corner> with all five of the kit's corner "
+        f"libraries. The largest quad base-collector bias at the template peak is "
+        f"{forward.point.base_collector_peak * 1e3:+.0f} mV at {forward.corner.name}. The lowest tail current "
+        f"is {starved.point.tail_current * 1e3:.2f} mA at {starved.corner.name}, where the tail runs at "
+        f"{starved.point.tail_drain_source * 1e3:.0f} mV against a vdss of {starved.point.tail_vdsat * 1e3:.0f} mV.",
+        "",
+    ]
+
+    lines += transit_section(results, limit)
+    return "\n".join(lines) + "\n"
+
+
+def transit_section(results, limit):
+    lines = [
+        "Transit frequency",
+        "-----------------",
+        "",
+        f"The quad and RF units carry the 22-29 GHz signal, so their f_T must exceed {FT_FACTOR} times "
+        f"{TOP_FREQUENCY / 1e9:g} GHz, which is {limit / 1e9:.0f} GHz. The quad unit is taken at rest "
+        "(its own current in the op) and when on (I_T / 4), and the RF unit at its own current. The "
+        "followers and replicas carry only the filtered output or DC, so their f_T is given without the "
+        "rule. Each unit sits at its own V_CE from the op. Each cell gives f_T in GHz with the unit "
+        "current in mA.",
+        "",
+    ]
+    rows = []
+    for result in results:
+        cells = [f"{result.roles[role].transit_frequency / 1e9:.0f} at {result.roles[role].current * 1e3:.3f}"
+                 for role in ROLES]
+        missed = [role for role in SIGNAL_ROLES if not result.ft_met(role)]
+        verdict = "met" if not missed else "missed (" + ", ".join(missed) + ")"
+        rows.append([label(result.corner)] + cells + [verdict])
+    lines += list_table(["Corner", "Quad at rest", "Quad on", "RF", "Follower", "Replica",
+                         f"Rule, {limit / 1e9:.0f} GHz"], rows)
+    lines += ["", f"The f_T figures come from the unit decks that {GENERATOR} ran in build/sizing/units_<corner>, "
+              "at the currents and voltages of the op decks.", ""]
+
+    lines += [
+        "The same deck sweeps the unit current at the quad V_CE of each corner. The table gives the peak "
+        "f_T on the sweep and the smallest unit current that meets the rule.",
+        "",
+    ]
+    supply = supply_limit()
+    rows = []
+    for result in results:
+        needed = result.current_for_limit()
+        rows.append([label(result.corner), f"{result.peak.transit_frequency / 1e9:.0f}",
+                     f"{result.peak.current * 1e3:.2f}",
+                     "not reached" if needed is None else f"{needed * 1e3:.2f}",
+                     "not reached" if needed is None else f"{needed * 2 * PAIR_UNITS * 1e3:.1f}"])
+    lines += list_table(["Corner", "Peak f_T (GHz)", "At I_C (mA)", "I_C for the rule (mA)",
+                         "Tail for the rule (mA)"], rows)
+    lines += ["", f"The tail for the rule is {2 * PAIR_UNITS} units at that current, the two RF devices.", ""]
+
+    missing = [result for result in results if any(not result.ft_met(role) for role in SIGNAL_ROLES)]
+    if missing:
+        lines += missed_text(results, missing, limit, supply)
+    return lines
+
+
+def missed_text(results, missing, limit, supply):
+    by_name = {result.corner.name: result for result in results}
+    names = ", ".join(result.corner.name for result in missing)
+    text = [f"The rule is missed at {names}. "
+            f"The quad and RF units carry {QUAD_DEVICE_CURRENT / QUAD_UNITS * 1e3:g} mA, far below the "
+            "current of peak f_T."]
+    typical = by_name.get("tt")
+    if typical is not None and typical.current_for_limit() is not None:
+        needed = typical.current_for_limit()
+        text.append(f"At tt a unit reaches {typical.roles['RF'].transit_frequency / 1e9:.0f} GHz and needs "
+                    f"about {needed * 1e3:.2f} mA to meet {limit / 1e9:.0f} GHz.")
+    slow = by_name.get("slow")
+    if slow is not None:
+        peak = slow.peak
+        needed = slow.current_for_limit()
+        sentence = (f"At slow (hbt_{slow.corner.hbt}, {slow.corner.temp:g} C) the peak f_T of the kit's npn13G2 is "
+                    f"{peak.transit_frequency / 1e9:.0f} GHz at {peak.current * 1e3:.1f} mA a unit")
+        if needed is None:
+            sentence += ", below the rule at any current."
+        else:
+            tail = needed * 2 * PAIR_UNITS
+            sentence += (f", so the rule would need about {needed * 1e3:.1f} mA a unit, "
+                         f"{needed * PAIR_UNITS * 1e3:.1f} mA an RF device and a tail of {tail * 1e3:.0f} mA")
+            sentence += (f", more than the {supply * 1e3:g} mA supply row allows." if tail > supply
+                         else f", within the {supply * 1e3:g} mA supply row.")
+        text.append(sentence)
+    text.append("The rule stands as written, and tests/test_sizing.py lists each miss as an expected failure.")
+    return [" ".join(text), ""]
+
+
+def main():
+    sys.path.insert(0, ROOT)
+    try:
+        results = [derive(entry) for entry in corners()]
+        text = document(results)
+    except SizingError as error:
+        raise SystemExit(f"sizing: {error}") from None
+    for result in results:
+        missed = [role for role in SIGNAL_ROLES if not result.ft_met(role)]
+        print(f"{result.corner.name}: G_m,RF {result.rf_gm * 1e3:.2f} mS, K {result.constant:.3f} A/V^2, "
+              f"gain {decibels(result.gain):.1f} dB, tau1 {result.passives.time_constant * 1e12:.1f} ps, "
+              f"f_T rule {'met' if not missed else 'missed (' + ', '.join(missed) + ')'}", flush=True)
+    with open(os.path.join(ROOT, DOCUMENT), "w") as handle:
+        handle.write(text)
+    print(f"wrote {DOCUMENT}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
