@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the correlator plan went to reviewers who had only the requirements and the plan. Each finding below is a case that fails under the plan as first written, with the fix now in the plan and the test or run that covers it. A finding whose covering work belongs to a later step of the build order says so. No limit was eased for any of them.
+Before any design work, the correlator plan went to reviewers who had only the requirements and the plan. Two more reviews followed once the first step of the build order had landed, so there were three in all. The first two worked by reading the plan. The third worked concrete cases from ngspice operating points on the kit's models and a numpy model of the quad driven by the band-passed monopulse. After the third review the loop that nulled the stage 2 offsets between windows was dropped, and a reading is now chopped by the transmitted polarity instead. Each finding below is a case that fails under the plan as it stood at its review, with the fix now in the plan and the test or run that covers it. A finding whose covering work belongs to a later step of the build order gives that step. No limit was eased for any of them.
 
 First review
 ------------
@@ -16,97 +16,137 @@ First review
      - Fix
      - Covered by
    * - DR1
-     - A 1 ns dump leaves part of window A in stage 1 (tau1 is 0.63 ns), and a reference taken at the burst end hides droop; hold_ratio read 0.28 to 0.89 at slow with an ideal switch.
+     - A 1 ns dump leaves part of window A in stage 1 (tau1 is 0.63 ns), and a reference taken at the burst end hides droop. hold_ratio read 0.28 to 0.89 at slow with an ideal switch.
      - Blocks the hold row
-     - DUMP high for at least 3.5 ns (5 tau1 at slow); the ratio is taken from t_s against a fresh run of window B alone.
-     - Not covered yet: step 2 (hold bench).
+     - Stage 1 now settles within 0.5 ns of the pulse (DR14), and the ratio is taken against a fresh run of reading B alone, read just before INT falls.
+     - Not covered yet: step 3 (hold bench).
    * - DR2
      - The gain average ran past the end of the short transient, so the measure failed and voided the run at every corner.
      - Blocks three gain rows
      - 5 ns a frequency in one deck, averaged over the last 40 periods before the stop.
-     - Not covered yet: step 2 (gain bench).
+     - The gain bench (designs/correlator/benches/gain.sp).
    * - DR3
-     - A crossed template pair gives a DC of no defined sign, so a logarithm printed "failed"; a layout fault made benches probe nets that had no label.
+     - A crossed template pair gives a DC of no defined sign, so a logarithm printed "failed". A layout fault made benches probe nets that had no label.
      - Blocks the faults check
-     - Gains are printed as 20 log10(max(v / v_rf, 1e-6)); every net of the circuit description is labelled in the top cell; the dump-gate fault has two entries.
-     - Labels: every net of multiplier_core (EA and EB too) is labelled in its top cell, and LVS passes in ``signoff run signoff/correlator.toml``. Gain printing: step 2. Fault entries: step 7.
+     - Gains are printed as 20 log10(max(v / v_rf, 1e-6)) in the polarity of a correct multiplier. Every net of the circuit description is labelled in the top cell, and the dump-gate fault has two entries.
+     - Labels: every net of multiplier_core (EA and EB too) is labelled in its top cell, and LVS passes in ``signoff run signoff/correlator.toml``. Gain printing: the gain bench (designs/correlator/benches/gain.sp). The fault entries are not covered yet: step 8.
    * - DR4
      - The follower sinks were thin-oxide devices at 1.5 to 1.8 V.
      - Device overstress
      - sg13_hv_nmos sinks, and the lv_stress row over the stress sequence.
-     - Not covered yet: step 2 (circuit and stress bench).
+     - The sinks: designs/correlator/circuit.py. The stress bench and lv_stress are not covered yet: step 3.
    * - DR5
      - The quad V_CE reached 1.49 to 1.51 V hot at high supply, a point that no corner held.
      - Blocks the V_CE rows
-     - The fast_hot corner is locked with the others; an rppd drop in the template replica and a 250 ohm load.
-     - The corner: both configurations include the locked limits with fast_hot, and the pair and quad benches run there. The V_CE rows: step 2.
+     - The fast_hot corner is locked with the others. The replica stack's rppd drops and the load drop (400 ohm at 2 mA) set the quad V_CE, which reaches 1.27 V there in the gain bench on the schematic.
+     - The corner: both configurations include the locked limits with fast_hot, and the pair and quad benches run there. The V_CE rows are not covered yet: step 3.
    * - DR6
      - The cmim PCell draws no pins or labels, and MOS gates sit only on GatPoly, so a finder of Metal1 and Metal2 pins found no capacitor terminal and no gate.
      - Blocks the layout
-     - A terminal table for each PCell in gusset/device.py; cmim plates brought to Metal4 pins by cmim_array.
-     - The table: tests/test_device.py places every PCell that gusset uses in KLayout and requires each terminal. cmim_array: step 3.
+     - A terminal table for each PCell in gusset/device.py. cmim_array brings the cmim plates to Metal4 pins.
+     - The table: tests/test_device.py places every PCell that gusset uses in KLayout and requires each terminal. cmim_array is not covered yet: step 4.
    * - DR7
      - The noise row, judged on one trnoise draw, failed 7 to 21 % of the time and changed between landings.
      - Flaky gate
-     - Eight windows in one transient, SNR as mean over spread; the row is stretch.
-     - Not covered yet: step 6.
+     - Eight windows in one transient, with the SNR as mean over spread. The row is stretch.
+     - Not covered yet: step 7.
    * - DR8
      - The gain plan left out r_E (28.5 ohm per npn13G2 unit), which cost about 6 dB.
      - Costs gain margin
-     - Four units a RF device and R_L of 250 ohm; sizing.py includes r_E at every corner.
-     - Four units a RF device: designs/correlator/circuit.py and netlists/multiplier_core.spice. sizing.py: step 2.
+     - Four units a RF device and R_L of 400 ohm. sizing.py includes r_E and checks f_T at every corner.
+     - Four units a RF device: designs/correlator/circuit.py and netlists/multiplier_core.spice. r_E, g_m and f_T at every corner: designs/correlator/sizing.py and its tests. The gain that remains: the gain bench (designs/correlator/benches/gain.sp).
    * - DR9
      - The CI budget assumed runs too short for their measures, with no measured simulation rate.
      - Blocks CI
      - 0.5 ps maximum step, stated stop times, and a measured rate for the extracted core.
-     - The rate: the Simulation rate page, made by ``make rate``. The budget check before each new bench: steps 2 to 6.
+     - The rate: the Simulation rate page, made by ``make rate``. The budget check before each new bench: steps 2 to 7.
    * - DR10
      - The template bias lifts the quad bases 0.31 V above their collectors at -40 C.
      - Costs margin
      - sizing.py reports the base-collector bias at every corner, and the replica drop may grow with temperature.
-     - Not covered yet: step 2.
+     - designs/correlator/sizing.py and its tests.
    * - DR11
      - Magic extracts no wire resistance on nets that touch an npn13G2, and none at all in an HBT-only cell.
      - Weakens the extracted benches
-     - HBT-only cells use parasitics = "c"; the router reports each net's wiring resistance and holds matched nets within 1 %.
-     - parasitics = "c" in signoff/primitives.toml and signoff/correlator.toml, and the README says what is not extracted. The router report: step 4.
+     - HBT-only cells use parasitics = "c". The wiring resistance of HBT nets enters the extracted netlist as in DR16, and matched nets must agree within 1 %.
+     - parasitics = "c" in signoff/primitives.toml and signoff/correlator.toml, and the README says what is not extracted. The wiring resistance is not covered yet: step 5.
 
 Second review
 -------------
 
-These cases were found by reading the plan and the specification. Each line says what was run or reasoned for it and where it stands.
+The second review read the plan again against the specification and found five more cases, which older notes and the Review runs page number 1 to 5 in the order of DR12 to DR16.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 12 26 22
+   :widths: 6 30 12 30 22
 
-   * - Case
+   * - ID
      - Failing case
      - Severity
      - Fix
-     - Status
-   * - 1
-     - Stage 2 keeps integrating its own input offset while it holds (2 mV per ns per mV of offset against a held value of 0.7 to 1.2 mV), and the hold and pulse rows are judged only at mismatch-free corners, so both pass while a real part loses its result.
-     - Blocks the hold row on silicon
-     - Offset cancellation in stage 2 while DUMP is high, and hold and pulse_over_self judged over fixed-seed mismatch samples too.
-     - Holds by the plan's own arithmetic; no simulation, since stage 2 is not built. Listed in signoff/pending under hold and pulse_over_self.
-   * - 2
-     - At -40 C and 2.375 V the template bias stack needs more than the supply, so the replica current collapses and stage 2 loses its tail headroom.
-     - Blocks the bias at a crossing that the ranges allow
-     - Rebudget both stages at that crossing in step 2, and run the crossing then.
-     - Does not hold as stated. The V_BE runs of the Review runs page give at most 0.885 V at -40 C (hbt_wcs), not 0.99 V, so the stack fits, but by 55 mV only. The tail V_DS at that crossing is not simulated yet, so the crossing stays listed in signoff/pending for step 2.
-   * - 3
-     - The hold bench starts 3.5 ns after the burst, although the requirement asks for 90 % during the 2.3 ns after the window closes, when stage 2 may hold only half of its final value.
-     - The row measures the wrong interval
-     - Measure hold from the end of the burst against the final held value, and make tau1 a small fraction of a nanosecond.
-     - Holds by reading the bench against the requirement. Not built yet. Listed in signoff/pending under hold.
-   * - 4
-     - The PSRR AC analysis uses a DC point at which stage 2 has integrated its offset for ever, so a badly mismatched sample sits limited and reports a good PSRR.
-     - The worst sample can pass wrongly
-     - Measure the 100 MHz ripple around the state just after a dump.
-     - Holds by reasoning; not built yet. Listed in signoff/pending under psrr_100m.
-   * - 5
-     - No wiring resistance on HBT nets enters any simulated row, so emitter and base wiring that costs gain is invisible.
+     - Covered by
+   * - DR12
+     - Nothing disconnected stage 2 in hold, so its input offset kept charging C_h at g_m2 / C_h. With 1 mV of offset the output moved 4.6 mV in 2.3 ns, against a held value of 0.7 to 1.2 mV. A pair of four-unit npn13G2 devices has 1.9 mV of input offset in the kit's mismatch model (standard deviation over 30 fixed seeds, worst 4.8 mV), but hold and pulse_over_self were judged without mismatch, so both passed.
+     - Blocks hold and pulse_over_self on real parts
+     - INT opens the window, and stage 2 reaches C_h only through the window switches, so C_h is isolated in hold. A reading is a pair of windows chopped by the transmitted polarity (POL), which cancels every offset on C_h. The hold_mismatch and pulse_mismatch rows judge both figures over 30 fixed-seed samples.
+     - Not covered yet: step 3.
+   * - DR13
+     - The plan took V_BE as 0.99 V at -40 C, where the only cold corner runs at 2.625 V. The ranges also allow 2.375 V at -40 C, where the plan's template bias stack came out 155 mV above VDD, and that crossing was left to the last step.
+     - Costs headroom, found late
+     - sizing.py takes every V_BE from the model at each corner, and step 2 runs the cold low-supply crossing (-40 C, 2.375 V) with the bias network.
+     - The cold V_BE: the Review runs page (case 2), made by ``make review-runs``, gives at most 0.885 V (hbt_wcs), so the stack fits by 55 mV before the tail V_DS is known. The headroom at the crossing: designs/correlator/sizing.py and its tests, and ``make crossings``, which runs the stage 1 operating point and the gain bench there. Stage 2 at the crossing is not covered yet: step 3.
+   * - DR14
+     - The requirement holds the output for 2.3 ns after the window closes, but the bench checked 3.5 to 5.8 ns after it. With tau1 of 0.7 ns at slow the output stood at about half its final value 0.5 ns after a short burst, so a part read within the required 2.3 ns could give half the correlation while the row passed.
+     - The hold row passes a part that reads half the correlation
+     - tau1 is at most 0.1 ns at slow, and the window closes 0.5 ns after the pulse. hold_ratio is taken from the moment INT falls, against the value just before it falls.
+     - Not covered yet: step 3 (hold bench).
+   * - DR15
+     - The PSRR analysis solved the DC point with stage 2 integrating, as if it had integrated its offset for ever. With a stage 2 DC gain of 44 to 200, a 5 mV offset rests at up to 1 V differential, where stage 2 is limited, so the worst-matched samples can report the best PSRR.
+     - The worst of 30 samples can pass wrongly
+     - The AC analysis runs at the operating point with INT and DUMP low, where the reset switches hold X, and gives the 100 MHz current into X. The post script integrates that current over both windows of a reading with the signs that POL gives, at the worst ripple phase. A transient of one reading at four ripple phases checks the figure at one point.
+     - Not covered yet: step 3 (PSRR bench).
+   * - DR16
+     - Magic extracts no wire resistance on nets that touch an npn13G2, and the router's resistance report never entered a simulation. 10 ohm of emitter wiring on each RF device costs 2.1 dB of G_m out of a 3 to 6 dB margin, and no row would see it.
      - A layout that misses the gain rows can be signed off
-     - Insert the router's reported resistances as series elements on the HBT nets of the extracted netlist, and hold the gain rows on that netlist in a project check.
-     - Holds. The pair runs of the Review runs page show that 10 ohm in each RF emitter costs 2.1 dB of G_m, and no extracted bench sees it. Still open, since the router and its resistance report come in step 4. Listed in signoff/pending under the gain rows.
+     - The wiring resistance of every HBT net is extracted from the drawn geometry with klayout.pex and inserted as series resistors into Magic's netlist. That annotated netlist is the cell's extracted netlist, and every row runs on it.
+     - The 2.1 dB of G_m: the Review runs page (case 5), made by ``make review-runs``. The annotated netlist is not covered yet: step 5.
+
+Third review
+------------
+
+The third review hunted faults at limits, errors and mode changes in the plan that answered the second review, in which a loop stored the stage 2 offset between windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - The loop nulled with the template at rest, where the quad is balanced and most sensitive, so 1 mV between the two quad pairs' offsets gave 4.9 mV at MID and was stored as a correction. Once the template switches the quad in the window, that term largely goes away and the correction overshoots by 5.2 fC per mV, against about 3.2 fC of correlated charge. With two-unit quad devices the difference has a standard deviation of 3.8 mV, and the template alone held about six times what the pulse did (45 mV at MID, worst of 30).
+     - Blocks pulse_over_self and pulse_mismatch
+     - A reading is a pair of windows in which the transmitted pulse has opposite polarity, and POL crosses the window switches for the inverted one. Every term that does not follow the echo cancels on C_h, including the quad's offset at rest and while switching. Chopping by the template's polarity was rejected because the RF pair's offset current times the template's sign is odd in the template and survives it.
+     - Not covered yet: step 3 (pulse bench, and pulse_mismatch over 30 samples).
+   * - DR18
+     - The storage switches put the nulling pair's inputs at X, near 0.5 V. There an npn13G2 unit carries 2 nA (hbt_typ, 27 C), and an sg13_lv_nmos of 10/0.13 um with 0.35 V of gate drive carries 39 nA (mos_ss, -40 C), so the loop had no gain.
+     - The offset loop has no gain
+     - The nulling loop is gone with the fix of DR17.
+     - Not covered yet: step 3 (stage 2).
+   * - DR19
+     - Every sequence began with DUMP, so the storage capacitors held no correction when the first window opened, and a 1.9 mV stage 2 offset integrated to 24 mV against a 5 mV pulse.
+     - pulse_mismatch fails for a reason the chip does not have
+     - The nulling loop is gone. Every windowed bench starts from the operating point with INT, DUMP and POL low, where the reset switches hold X.
+     - Not covered yet: step 3.
+   * - DR20
+     - With memory m and dump residue r the hold bench read 1 + m - r, so a part with r = 0.15 and m = 0.10 passed, and memory alone passed at any size. A previous reading at the 20 mVpp that the ports allow is ten times a nominal one.
+     - Carry-over passes at any size
+     - The carry_over row runs a reading at 20 mVpp before a nominal one and holds the nominal reading within 10 % of a fresh run.
+     - Not covered yet: step 3 (carry-over bench).
+   * - DR21
+     - hold_ratio took the smallest V_out over the hold. A held value of -5 mV that droops to -2 mV is smallest at the start, so the ratio read 1.0 and a stage 2 wired with the opposite sign passed hold at any droop. pulse_over_self passed too, because both held values changed sign.
+     - An inverted correlator passes every row
+     - Every figure that a held value enters is taken in the sign that a correct correlator gives for the pulse's polarity. hold_ratio divides the smallest signed value over the hold by the signed fresh value, and pulse_over_self takes the signed pulse reading over the magnitude of the template-alone reading.
+     - Not covered yet: step 3 (hold and pulse benches).

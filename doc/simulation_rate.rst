@@ -1,12 +1,12 @@
 Simulation rate
 ===============
 
-The benches of the correlator run long transients at a 0.5 ps maximum step, so the CI budget rests on how many time points ngspice computes each second on the extracted netlist. This page records that rate for the first extracted cell, multiplier_core, so that each later step can check its benches against 60 minutes on 2 cores before it adds them.
+The benches of the correlator run long transients at a 0.5 ps maximum step, so the CI budget rests on how many time points ngspice computes each second. This page records that rate for the first extracted cell, multiplier_core, and for the stage 1 schematic of the correlator, so that each later step can check its benches against 60 minutes on 2 cores before it adds them.
 
 Run
 ---
 
-``make rate`` builds the layouts, extracts multiplier_core with ``signoff extract signoff/correlator.toml multiplier_core``, and runs ``scripts/simulation_rate.py``. The script writes a deck into build/rate with the kit's ``.spiceinit`` beside it and runs ``ngspice -b`` on one thread. The deck loads the typical HBT and resistor corners at 27 C and drives the core as the correlator will at tt: 250 ohm loads from 2.5 V, a 2 mA tail, a 700 mVpp template at 2.22 V and a 2 mVpp RF sine at 1.2 V, both at 25 GHz. The transient runs 5 ns with a 0.5 ps maximum step. The script prints the wall time of the whole ngspice process, model loading included, beside ngspice's own transient analysis time and point count from ``rusage``, and it fails if the two point counts differ.
+``make rate`` builds the layouts and netlists, extracts multiplier_core with ``signoff extract signoff/correlator.toml multiplier_core``, and runs ``scripts/simulation_rate.py`` on each of the two netlists. The script writes a deck into build/rate with the kit's ``.spiceinit`` beside it and runs ``ngspice -b`` on one thread. For multiplier_core the deck loads the typical HBT and resistor corners at 27 C and drives the core as the correlator will at tt: 250 ohm loads from 2.5 V, a 2 mA tail, a 700 mVpp template at 2.22 V and a 2 mVpp RF sine at 1.2 V, both at 25 GHz. The transient runs 5 ns with a 0.5 ps maximum step. The script prints the wall time of the whole ngspice process, model loading included, beside ngspice's own transient analysis time and point count from ``rusage``, and it fails if the two point counts differ. For the correlator the deck loads the typical corner of every device and drives the stage 1 schematic exactly as the gain bench does at 25 GHz in phase (IBIAS, 50 ohm sources, template 700 mVpp, RF 2 mVpp).
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,17 @@ Run
      - 4.2 to 4.7 s
      - 2,130 to 2,380 points per second
 
-The figures are those printed by five runs of ``make rate``'s script on this project's development machine, one core in use by each run and one other job running. ngspice's own analysis time was within 2 % of the wall time in every run. The step stayed at its 0.5 ps limit for the whole run, so a transient of T ns costs about 2,000 T points.
+   * - correlator, stage 1 schematic: 24 npn13G2, 9 rppd, 5 cap_cmim, 7 MOS
+     - 355
+     - 10,008
+     - 8.2 to 12.2 s
+     - 820 to 1,230 points per second
+
+The multiplier_core figures are those printed by five runs of ``make rate``'s script on this project's development machine, one core in use by each run and one other job running. ngspice's own analysis time was within 2 % of the wall time in every run. The correlator figures are those of three runs of ``python3 scripts/simulation_rate.py correlator`` on the same machine while two other simulation jobs were running, which explains the spread. The step stayed at its 0.5 ps limit for the whole run in both cases, so a transient of T ns costs about 2,000 T points.
 
 Budget
 ------
 
-The plan's transients add up to about 160 ns, or 320,000 points, for each corner. At the core's rate that is about 150 s a corner and 10 minutes for the four corners, before the fault copies re-run gain and hold. The whole correlator has more devices and nets than the core, so its rate will be lower and this figure is a lower bound on the cost. The rate of the whole extracted correlator is to be measured in step 5, when its layout exists, and every bench added before then is checked against this figure.
+Stage 1 has three benches. Gain runs 22, 25 and 29 GHz, each in phase and in antiphase, for 5 ns (30 ns), and isolation and two-tone run 5 ns each, so each corner costs 40 ns, or 80,000 time points. At 1,000 points per second that is 80 s a corner and about 5.5 minutes of one core for the four corners. ``signoff run signoff/correlator.toml`` spreads the corners over the cores, and on this 8-core machine one such run took 83 s of wall time and 398 s of processor time (the spec check 81 s of it), so on the 2 cores of CI it takes about 3.5 minutes. The sizing tests add one run of the gain bench at tt (about one minute) and a few dozen operating points.
+
+The plan's later benches (hold, carry-over, pulse and stress, about 86 ns a corner, and the mismatch rows, about 1,000 ns at tt) add about 700,000 points at four corners and 1.8 million under mismatch. At the stage 1 rate that is about 12 and 30 minutes of one core, so the whole set fits 60 minutes on 2 cores only if the whole correlator runs no slower than about 1,000 points per second. Stage 2 adds devices, so its rate must be measured in step 3 before those benches are added, and the noise bench moves out of CI first if the total does not fit.

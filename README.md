@@ -2,7 +2,7 @@
 
 gusset is a Python library on klayout.db that lays out analog blocks on IHP SG13G2. It places the kit's SG13_dev PCells in matched patterns (common centroid and interdigitated, with dummies), draws substrate guard rings, and sizes every wire from the DC current of its net with the limits of the SG13G2 Process Specification, Section 2.15. Each design is described once, as a circuit in Python. The SPICE schematic is written from that description, and the layout generator reads the same description, so that LVS compares the drawn geometry with the intended netlist.
 
-Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the HBT quad and pair primitives and the multiplier core (the quad over the pair) through DRC, LVS and extraction. The rest of the correlator is not built yet, and every row of its specification that is not met stands in `signoff/pending`.
+Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the HBT quad and pair primitives and the multiplier core (the quad over the pair) through DRC, LVS and extraction. Stage 1 of the correlator (input coupling, bias network, multiplier, loads, C_int and emitter followers) exists as a schematic, sized by `designs/correlator/sizing.py`, and its gain, isolation and two-tone rows are measured on that schematic at the four corners. Stage 2 and the correlator's layout are not built yet, and every row of its specification that is not met after extraction stands in `signoff/pending`.
 
 ## Commands
 
@@ -10,7 +10,9 @@ Its first customer is the analog correlator of a 22-29 GHz impulse-radar receive
 | --- | --- |
 | `make` | Builds every layout (into build/gds) and netlist (into build/netlists) from source, then runs `signoff run` on each configuration in signoff/ |
 | `make test` | Runs the pytest tests, then every signoff configuration |
-| `make rate` | Extracts multiplier_core and times one 5 ns transient of it, for the Simulation rate page in doc/ |
+| `make rate` | Extracts multiplier_core and times one 5 ns transient of it and of the stage 1 schematic, for the Simulation rate page in doc/ |
+| `make sizing` | Runs the sizing derivations with the kit's models at every corner and crossing and writes doc/sizing.rst |
+| `make crossings` | Runs the gain bench on the schematic at the crossings of signoff/crossings.toml, outside CI, for the Crossings page in doc/ |
 | `make review-runs` | Runs the ngspice studies of the Review runs page in doc/ |
 | `make update-netlists` | Copies freshly written schematics over the committed ones in netlists/ |
 
@@ -36,12 +38,12 @@ The project needs these tools on the machine. None of them is in the repository.
 | --- | --- |
 | gusset/ | The library: tech (layers, rules, current limits), device (PCells and their terminals), pattern, circuit, draw, views, measure, primitives/ |
 | designs/primitives/ | The primitive cells signed off on their own, and their pair and quad benches |
-| designs/correlator/ | The correlator's circuit description and layouts |
+| designs/correlator/ | The correlator's sizing, circuit description, layouts and benches (benches/, with the post script figures.py) |
 | netlists/ | Generated schematics, committed; `signoff` checks that they equal a fresh build |
-| signoff/ | Configurations, the locked limits (copies, never edited) and the pending list |
+| signoff/ | Configurations, the locked limits (copies, never edited) and the pending list; crossings.toml holds the crossing corners that run outside CI |
 | scripts/ | The layout build (run inside KLayout), the netlist writer and the rate measurement |
 | tests/ | pytest tests; cases/ holds inputs that the project writes, fixtures/ files taken from elsewhere, faults/ planted bugs |
-| doc/ | Design review table and measurement notes |
+| doc/ | Design review table, sizing (generated), crossings, simulation rate and review runs |
 
 ## What extraction leaves out
 
@@ -57,3 +59,24 @@ The HBT cells (hbt_quad, hbt_pair and multiplier_core) are extracted with capaci
 | hbt_pair_x2 | X Q5 Q6 Q6 Q5 X | Two units a device, 1 mA a device |
 
 Every unit is an npn13G2 with Nx = 1, placed whole and in one orientation, since its layout must not be modified (SG13G2 Layout Rules, Section 6.1). Units sit 5.8 um apart, where the substrate tie rings that each PCell draws coincide with their neighbours' (npnG2.f lets these ties overlap). The kit's DRC deck alone accepts several bands of smaller pitch, down to 4.46 um, but below 5.8 um a neighbour's pSD and Activ lie inside the unit's TRANS area, where SG13G2 Layout Rules, Section 6.1, allows no shape but connecting metal. No rule of the deck catches that, so gusset holds the pitch at 5.8 um, and the row generator refuses any placement in which a unit puts a shape into a neighbour's TRANS area. Dummies (X) have collector, base and emitter on VSS. Collectors rise on Metal1 to Metal3 buses above the row, and bases (Metal1) and emitters (Metal2) fall to Metal3 buses below it. A VSS shield bus separates the base buses from the emitter buses, because a base bus next to an emitter bus couples the drive into the emitter node and unbalances the pair at 25 GHz. A substrate ring tied to VSS surrounds each row.
+
+## Correlator stage 1
+
+The cell `correlator` holds stage 1 for now. RF and template enter through 2 pF cap_cmim series capacitors and are biased on chip from a replica stack (two diode-connected npn13G2 units with rppd drops) that is fed from IBIAS through an hv pmos mirror, so that the bias levels move with V_BE. The quad switches a 2 mA tail (sg13_lv_nmos) between two 400 ohm rppd loads, a cap_cmim C_int of 0.1 pF across MIDP and MIDN filters the 50 GHz product, and npn13G2 emitter followers with sg13_hv_nmos sinks shift the output down to SHIFTP and SHIFTN for stage 2. Every value comes from `designs/correlator/sizing.py`, and the Sizing page in doc/ gives the operating point at every corner.
+
+| Port | Direction | Notes |
+| --- | --- | --- |
+| RFP, RFN | input | AC coupled, 2 mVpp differential nominal |
+| TP, TN | input | AC coupled, 700 mVpp differential nominal |
+| IBIAS | input | 50 uA into the pin |
+| VDD, VSS | supply | 2.5 V +-5 %; VSS is also the substrate |
+
+The benches in `designs/correlator/benches/` drive every input from 50 ohm a side. Each deck writes its waveforms with `wrdata`, and `figures.py` turns them into the printed figures.
+
+| Bench | Figures | What it runs |
+| --- | --- | --- |
+| gain | gain_22g_db, gain_25g_db, gain_29g_db, delta_22g_db, delta_29g_db | 5 ns at each frequency, RF in phase and in antiphase with the template; the DC of MIDP - MIDN over the last 40 periods, taken in the polarity of a correct multiplier and floored at -120 dB |
+| iso | isolation_db | Template alone; the 25 GHz amplitude at TP, TN over that at RFP, RFN |
+| two_tone | spur_rejection_db | Both inputs 25 GHz at 40 mVpp; the DC bin over the larger of the 25 and 75 GHz bins |
+
+Every bench also prints vce_max_v, the largest V_CE of any npn13G2, and lv_vmax_v, the largest voltage across any thin-oxide MOS terminal pair. On the schematic the circuit is exactly symmetric, so the isolation figure only shows that no common-mode leak turns differential; the row means something only after extraction or under mismatch.
