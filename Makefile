@@ -40,15 +40,15 @@ review-runs:
 sizing:
 	$(PYTHON) designs/correlator/sizing.py
 
-# outside CI: the gain bench at the crossings of signoff/crossings.toml, one folder each
+# outside CI: the stage 1 benches at the crossings of signoff/crossings.toml, one folder each
 CROSSINGS := slow_cold lowest_gain
 
 crossings: netlists
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-		echo "== signoff sim signoff/crossings.toml gain --corner $$corner --schematic"; \
-		signoff sim signoff/crossings.toml gain --corner $$corner --schematic \
-			--out build/signoff/crossings.$$corner | tee build/crossings/gain_$$corner.txt || exit 1; \
+		echo "== signoff sim signoff/crossings.toml gain iso two_tone --corner $$corner --schematic"; \
+		signoff sim signoff/crossings.toml gain iso two_tone --corner $$corner --schematic \
+			--out build/signoff/crossings.$$corner | tee build/crossings/$$corner.txt || exit 1; \
 	done
 
 update-netlists: netlists

@@ -6,7 +6,7 @@ The locked corners pair each process corner with one temperature and one supply,
 Runs
 ----
 
-You run the gain bench at both crossings with ``make crossings``. It calls ``signoff sim signoff/crossings.toml gain --corner NAME --schematic`` for each, with its own output folder under build/signoff, and keeps what signoff prints in build/crossings. The stage 1 operating point at both crossings is on the Sizing page, made by ``make sizing``.
+You run the three stage 1 benches at both crossings with ``make crossings``. It calls ``signoff sim signoff/crossings.toml gain iso two_tone --corner NAME --schematic`` for each, with its own output folder under build/signoff, and keeps what signoff prints in build/crossings. The stage 1 operating point at both crossings is on the Sizing page, made by ``make sizing``.
 
 The figures below are those of one ``make crossings`` run on the schematic as committed with this page, beside the locked corners from ``signoff run signoff/correlator.toml`` on the same schematic.
 
@@ -17,39 +17,53 @@ The figures below are those of one ``make crossings`` run on the schematic as co
      - gain_25g_db
      - delta_22g_db
      - delta_29g_db
+     - isolation_db
+     - spur_rejection_db
      - vce_max_v (gain bench)
    * - tt
      - 14.65
      - +0.43
      - -0.64
+     - 170.6
+     - 75.9
      - 1.18
    * - slow
      - 11.98
      - +0.56
      - -0.80
+     - 170.5
+     - 77.4
      - 1.09
    * - fast
      - 16.94
      - +0.29
      - -0.47
+     - 170.6
+     - 74.1
      - 1.23
    * - fast_hot
      - 12.94
      - +0.31
      - -0.46
+     - 170.6
+     - 74.0
      - 1.27
    * - slow_cold
      - 15.42
      - +0.59
      - -0.88
+     - 170.6
+     - 77.9
      - 1.26
    * - lowest_gain
      - 10.38
      - +0.54
      - -0.79
+     - 170.5
+     - 74.5
      - 1.07
 
-Every gain row is met at both crossings. The smallest conversion gain is 10.4 dB at lowest_gain, 10.4 dB above the row's limit before extraction.
+Every stage 1 row is met at both crossings. The smallest conversion gain is 10.4 dB at lowest_gain, 10.4 dB above the row's limit before extraction. The isolation figure is above 170 dB everywhere because the schematic is exactly symmetric, so it says nothing yet about a real part.
 
 Operating point at the crossings
 --------------------------------
@@ -61,4 +75,4 @@ At lowest_gain the foot of the replica stack, an rppd at res_bcs, gives the tail
 What was not run
 ----------------
 
-Only the gain bench and the operating point ran at the crossings. The isolation and two-tone benches, and the other crossings of the plan (fast process hot at low supply, and the passives against the transistors at 27 C), were not run. Nothing of stage 2 exists yet, and no run used mismatch or an extracted netlist.
+Only the three stage 1 benches and the operating point ran at the crossings. The other crossings of the plan (fast process hot at low supply, and the passives against the transistors at 27 C), were not run. Nothing of stage 2 exists yet, and no run used mismatch or an extracted netlist.

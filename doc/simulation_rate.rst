@@ -33,6 +33,6 @@ The multiplier_core figures are those printed by five runs of ``make rate``'s sc
 Budget
 ------
 
-Stage 1 has three benches. Gain runs 22, 25 and 29 GHz, each in phase and in antiphase, for 5 ns (30 ns), and isolation and two-tone run 5 ns each, so each corner costs 40 ns, or 80,000 time points. At 1,000 points per second that is 80 s a corner and about 5.5 minutes of one core for the four corners. ``signoff run signoff/correlator.toml`` spreads the corners over the cores, and on this 8-core machine one such run took 83 s of wall time and 398 s of processor time (the spec check 81 s of it), so on the 2 cores of CI it takes about 3.5 minutes. The sizing tests add one run of the gain bench at tt (about one minute) and a few dozen operating points.
+Stage 1 has three benches. Gain runs 22, 25 and 29 GHz, each in phase and in antiphase, for 5 ns (30 ns), and isolation and two-tone run 5 ns each, so each corner costs 40 ns, or 80,000 time points. At 1,000 points per second that is 80 s a corner and about 5.5 minutes of one core for the four corners. ``signoff run signoff/correlator.toml`` spreads the corners over the cores, and on this 8-core machine one such run took 83 s of wall time and 398 s of processor time (the spec check 81 s of it), so on the 2 cores of CI it takes about 3.5 minutes. The sizing tests add one run of the gain bench at tt (about one minute) and a few dozen operating points. A run of ``.ci/run`` on a fresh clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 5 minutes 58 s in all: 10 s to install, 102 s of pytest, about 30 s for signoff/primitives.toml and about 210 s for signoff/correlator.toml, whose spec check took 207 s of it.
 
 The plan's later benches (hold, carry-over, pulse and stress, about 86 ns a corner, and the mismatch rows, about 1,000 ns at tt) add about 700,000 points at four corners and 1.8 million under mismatch. At the stage 1 rate that is about 12 and 30 minutes of one core, so the whole set fits 60 minutes on 2 cores only if the whole correlator runs no slower than about 1,000 points per second. Stage 2 adds devices, so its rate must be measured in step 3 before those benches are added, and the noise bench moves out of CI first if the total does not fit.

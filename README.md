@@ -12,7 +12,7 @@ Its first customer is the analog correlator of a 22-29 GHz impulse-radar receive
 | `make test` | Runs the pytest tests, then every signoff configuration |
 | `make rate` | Extracts multiplier_core and times one 5 ns transient of it and of the stage 1 schematic, for the Simulation rate page in doc/ |
 | `make sizing` | Runs the sizing derivations with the kit's models at every corner and crossing and writes doc/sizing.rst |
-| `make crossings` | Runs the gain bench on the schematic at the crossings of signoff/crossings.toml, outside CI, for the Crossings page in doc/ |
+| `make crossings` | Runs the stage 1 benches on the schematic at the crossings of signoff/crossings.toml, outside CI, for the Crossings page in doc/ |
 | `make review-runs` | Runs the ngspice studies of the Review runs page in doc/ |
 | `make update-netlists` | Copies freshly written schematics over the committed ones in netlists/ |
 
