@@ -28,7 +28,7 @@ Run
      - 8.2 to 12.2 s
      - 820 to 1,230 points per second
 
-The multiplier_core figures are those printed by five runs of ``make rate``'s script on this project's development machine, one core in use by each run and one other job running. ngspice's own analysis time was within 2 % of the wall time in every run. The correlator figures are those of three runs of ``python3 scripts/simulation_rate.py correlator`` on the same machine while two other simulation jobs were running, which explains the spread. The step stayed at its 0.5 ps limit for the whole run in both cases, so a transient of T ns costs about 2,000 T points.
+The multiplier_core figures are those printed by five runs of ``make rate``'s script on this project's development machine, one core in use by each run and one other job running. ngspice's own analysis time was within 2 % of the wall time in every run. The correlator figures are those of three runs of ``python3 scripts/simulation_rate.py correlator`` on the same machine while two other simulation jobs were running, which explains the spread. One later run of ``make rate`` with nothing else running gave 6.4 s (1,560 points per second) for the correlator and 3.3 s (3,060 points per second) for multiplier_core, so the table's figures are the slower, loaded ones. The step stayed at its 0.5 ps limit for the whole run in both cases, so a transient of T ns costs about 2,000 T points.
 
 Budget
 ------
