@@ -38,7 +38,7 @@ First review
    * - DR5
      - The quad V_CE reached 1.49 to 1.51 V hot at high supply, a point that no corner held.
      - Blocks the V_CE rows
-     - The fast_hot corner is locked with the others. The replica stack's rppd drops and the load drop (400 ohm at 2 mA) set the quad V_CE, which reaches 1.27 V there in the gain bench on the schematic.
+     - The fast_hot corner is locked with the others. The replica stack's rppd drops and the load drop (400 ohm at 2 mA) set the quad V_CE, which reaches 1.27 V there in the gain bench on the schematic (``signoff run signoff/correlator.toml``).
      - The corner: both configurations include the locked limits with fast_hot, and the pair and quad benches run there. The V_CE rows are not covered yet: step 3.
    * - DR6
      - The cmim PCell draws no pins or labels, and MOS gates sit only on GatPoly, so a finder of Metal1 and Metal2 pins found no capacitor terminal and no gate.

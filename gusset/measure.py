@@ -25,6 +25,17 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp + KELVIN) / CHARGE
 
 
+def number(text, name):
+    """A printed value as a finite float; anything else fails."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {text} is not finite")
+    return value
+
+
 def parse_figures(text, names):
     """The values printed as 'name = number' for each of names; a missing or garbled one fails."""
     found = {}
@@ -33,15 +44,10 @@ def parse_figures(text, names):
         if not match or match.group(1) not in names:
             continue
         name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"{name} = {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise MeasureError(f"{name} = {value} is not finite")
-        if name in found and found[name] != number:
+        value = number(value, name)
+        if name in found and found[name] != value:
             raise MeasureError(f"{name} is printed twice with different values")
-        found[name] = number
+        found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"no value printed for {', '.join(missing)}")

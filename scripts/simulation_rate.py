@@ -12,6 +12,17 @@ FOLDER = os.path.join(ROOT, "build", "rate")
 STOP = "5n"
 STEP = "0.5p"
 
+# one thread, a fixed 0.5 ps step, and ngspice's own account of the run
+CONTROL = """.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+let points = length(time)
+print points
+rusage everything
+.endc
+.end
+"""
+
 CORE_DECK = """* multiplier_core transient rate, two 25 GHz sines
 .lib {models}/cornerHBT.lib hbt_typ
 .lib {models}/cornerRES.lib res_typ
@@ -30,14 +41,6 @@ Vrp rfp 0 dc 1.2 sin(1.2 0.0005 25g)
 Vrn rfn 0 dc 1.2 sin(1.2 -0.0005 25g)
 Xcore tp tn rfp rfn midp midn tail 0 multiplier_core
 
-.control
-set num_threads=1
-tran {step} {stop} 0 {step}
-let points = length(time)
-print points
-rusage everything
-.endc
-.end
 """
 
 STAGE1_DECK = """* correlator stage 1 transient rate, the gain bench at 25 GHz in phase
@@ -63,14 +66,6 @@ Rrp rf_p rfp 50
 Rrn rf_n rfn 50
 Xdut rfp rfn tp tn ibias vdd 0 correlator
 
-.control
-set num_threads=1
-tran {step} {stop} 0 {step}
-let points = length(time)
-print points
-rusage everything
-.endc
-.end
 """
 
 
@@ -120,7 +115,7 @@ def main():
     shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), FOLDER)
     deck = os.path.join(FOLDER, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(template.format(models=models, netlist=netlist, step=STEP, stop=STOP))
+        handle.write((template + CONTROL).format(models=models, netlist=netlist, step=STEP, stop=STOP))
     print(f"rate of {name}: ngspice -b {name}.sp in build/rate", flush=True)
 
     # run ngspice on one thread

@@ -111,3 +111,11 @@ def test_script_with_missing_line(tmp_path):
     result = run_match({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"})
     assert result.returncode != 0
     assert "quad_b_icm" in result.stderr
+
+
+# Single values
+def test_number():
+    assert measure.number("4.5e-03", "gm") == pytest.approx(4.5e-3)
+    for garbled in ("abc", "nan", "inf", ""):
+        with pytest.raises(measure.MeasureError):
+            measure.number(garbled, "gm")

@@ -59,3 +59,21 @@ def test_review_number_refuses(text):
 def test_review_find_refuses_a_missing_line():
     with pytest.raises(SystemExit):
         review.find(r"^RESULT hbt_typ -40 .*$", "RESULT hbt_typ 27 vbe_quad=0.8", "vbe_typ_tm40", "RESULT line")
+
+
+# Rate script cases
+@pytest.mark.parametrize("arguments", [[], ["nokit_core"], ["correlator", "multiplier_core"]])
+def test_rate_refuses_unknown_case(monkeypatch, arguments):
+    monkeypatch.setattr(rate.sys, "argv", ["simulation_rate.py"] + arguments)
+    with pytest.raises(SystemExit) as stop:
+        rate.main()
+    assert "usage" in str(stop.value)
+
+
+def test_rate_needs_its_netlist(monkeypatch, tmp_path):
+    netlist, template, maker = rate.CASES["correlator"]
+    monkeypatch.setitem(rate.CASES, "correlator", (str(tmp_path / "missing.spice"), template, maker))
+    monkeypatch.setattr(rate.sys, "argv", ["simulation_rate.py", "correlator"])
+    with pytest.raises(SystemExit) as stop:
+        rate.main()
+    assert "missing" in str(stop.value)

@@ -58,6 +58,9 @@ import sys  # noqa: E402
 import tomllib  # noqa: E402
 from dataclasses import dataclass  # noqa: E402
 
+from gusset import measure  # noqa: E402
+from gusset.circuit import Instance  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RUNS = os.path.join(ROOT, "build", "sizing")
 KIT = "ihp-sg13g2"
@@ -246,12 +249,9 @@ class Log:
 
 def finite(text, name, path):
     try:
-        value = float(text)
-    except ValueError:
-        raise SizingError(f"{name} is not a number: {text!r}; see {path}") from None
-    if not math.isfinite(value):
-        raise SizingError(f"{name} is not finite: {text!r}; see {path}")
-    return value
+        return measure.number(text, name)
+    except measure.MeasureError as error:
+        raise SizingError(f"{error}; see {path}") from None
 
 
 def echo(name, expression):
@@ -424,8 +424,6 @@ class Passives:
 
 def passives(entry, case=None):
     """R_L from an op at LOAD_PROBE, the capacitors from AC runs at 1 and 22 GHz."""
-    from gusset.circuit import Instance
-
     netlist = [
         f"ILOAD 0 load {LOAD_PROBE:g}",
         Instance("LOAD", "rppd", LOAD, {"PLUS": "load", "MINUS": "0"}).spice("0"),
@@ -453,7 +451,7 @@ def passives(entry, case=None):
 
 # Stage 1 operating point
 
-NODES = ["biast", "biasr", "biasf", "tbp", "rbp", "ea", "tail", "midp", "shiftp"]
+NODES = ["biast", "biasr", "biasf", "tbp", "rbp", "ea", "tail", "midp", "shiftp", "followc"]
 DEVICES = {
     "tail_current": "@n.xdut.xmtail.nsg13_lv_nmos[ids]",
     "tail_vdsat": "@n.xdut.xmtail.nsg13_lv_nmos[vdss]",
@@ -473,7 +471,6 @@ class OperatingPoint:
     tail_current: float
     tail_vdsat: float
     supply_current: float  # from VDD, IBIAS included
-    follower_collector: float
     replica_vds: float     # XMPREPLICA, magnitudes as PSP reports them
     replica_vdsat: float
     quad_current: float    # one unit of each kind, A
@@ -491,7 +488,7 @@ class OperatingPoint:
 
     @property
     def follower_collector_emitter(self):
-        return self.follower_collector - self.voltages["shiftp"]
+        return self.voltages["followc"] - self.voltages["shiftp"]
 
     @property
     def replica_base_emitter(self):
@@ -521,7 +518,6 @@ def operating_point(entry, case=None):
     from gusset.views import spice
 
     circuit = correlator()
-    follower = circuit.device("QFOLLOWP")[0].pins["C"].lower()
     netlist = [
         ".include correlator.spice",
         f"Vdd vdd 0 {entry.vdd:g}",
@@ -536,13 +532,12 @@ def operating_point(entry, case=None):
     for node in NODES:
         control += echo(node, f"v(xdut.{node})")
     control += echo("supply_current", "-i(vdd)")
-    control += echo("follower_collector", "v(vdd)" if follower == "vdd" else f"v(xdut.{follower})")
     for name, vector in DEVICES.items():
         control += echo(name, vector)
     files = {"correlator.spice": spice(circuit, f"{GENERATOR} from designs/correlator/circuit.py")}
     log = simulate(case or f"op_{entry.name}", entry, f"Stage 1 operating point, corner {entry.name}", netlist,
                    control, files=files)
-    values = {name: log.value(name) for name in list(DEVICES) + ["supply_current", "follower_collector"]}
+    values = {name: log.value(name) for name in list(DEVICES) + ["supply_current"]}
     return OperatingPoint(entry, {node: log.value(node) for node in NODES}, **values)
 
 
