@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 
 CONFIGS := signoff/primitives.toml signoff/correlator.toml
 
-.PHONY: all layouts netlists signoff test pytest rate review-runs sizing crossings update-netlists clean
+.PHONY: all layouts netlists signoff test pytest rate review-runs sizing crossings decks monopulse update-netlists clean
 
 all: layouts netlists signoff
 
@@ -40,14 +40,22 @@ review-runs:
 sizing:
 	$(PYTHON) designs/correlator/sizing.py
 
-# outside CI: the stage 1 benches at the crossings of signoff/crossings.toml, one folder each
+# generated inputs: the reading benches and the monopulse files, both committed
+decks:
+	$(PYTHON) designs/correlator/benches/decks.py
+
+monopulse:
+	$(PYTHON) designs/correlator/monopulse.py
+
+# outside CI: every bench at the crossings of signoff/crossings.toml, one folder each
 CROSSINGS := slow_cold lowest_gain
+CROSSING_BENCHES := gain iso two_tone pulse hold carry current stress psrr
 
 crossings: netlists
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-		echo "== signoff sim signoff/crossings.toml gain iso two_tone --corner $$corner --schematic"; \
-		signoff sim signoff/crossings.toml gain iso two_tone --corner $$corner --schematic \
+		echo "== signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic"; \
+		signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 \
 			--out build/signoff/crossings.$$corner | tee build/crossings/$$corner.txt || exit 1; \
 	done
 

@@ -6,7 +6,7 @@ The locked corners pair each process corner with one temperature and one supply,
 Runs
 ----
 
-You run the three stage 1 benches at both crossings with ``make crossings``. It calls ``signoff sim signoff/crossings.toml gain iso two_tone --corner NAME --schematic`` for each, with its own output folder under build/signoff, and keeps what signoff prints in build/crossings. The stage 1 operating point at both crossings is on the Sizing page, made by ``make sizing``.
+You run every correlator bench at both crossings with ``make crossings``. It calls ``signoff sim signoff/crossings.toml gain iso two_tone pulse hold carry current stress psrr --corner NAME --schematic --samples 0`` for each, with its own output folder under build/signoff, and keeps what signoff prints in build/crossings. The stage 1 operating point at both crossings is on the Sizing page, made by ``make sizing``.
 
 The figures below are those of one ``make crossings`` run on the schematic as committed with this page, beside the locked corners from ``signoff run signoff/correlator.toml`` on the same schematic.
 
@@ -21,58 +21,129 @@ The figures below are those of one ``make crossings`` run on the schematic as co
      - spur_rejection_db
      - vce_max_v (gain bench)
    * - tt
-     - 14.65
-     - +0.43
-     - -0.64
-     - 170.6
-     - 75.9
-     - 1.18
+     - 14.72
+     - +0.41
+     - -0.62
+     - 170.0
+     - 79.6
+     - 1.20
    * - slow
-     - 11.98
+     - 11.97
      - +0.56
      - -0.80
-     - 170.5
-     - 77.4
-     - 1.09
+     - 169.9
+     - 80.4
+     - 1.11
    * - fast
-     - 16.94
-     - +0.29
-     - -0.47
-     - 170.6
-     - 74.1
-     - 1.23
+     - 17.03
+     - +0.27
+     - -0.43
+     - 170.0
+     - 78.3
+     - 1.25
    * - fast_hot
      - 12.94
      - +0.31
-     - -0.46
-     - 170.6
-     - 74.0
-     - 1.27
-   * - slow_cold
-     - 15.42
-     - +0.59
-     - -0.88
-     - 170.6
-     - 77.9
-     - 1.26
-   * - lowest_gain
-     - 10.38
-     - +0.54
-     - -0.79
-     - 170.5
-     - 74.5
-     - 1.07
+     - -0.47
+     - 169.9
+     - 78.2
+     - 1.24
+   * - slow_cold (crossing)
+     - 15.58
+     - +0.55
+     - -0.85
+     - 170.0
+     - 80.7
+     - 1.28
+   * - lowest_gain (crossing)
+     - 10.35
+     - +0.55
+     - -0.80
+     - 169.8
+     - 78.4
+     - 1.05
 
-Every stage 1 row is met at both crossings. The smallest conversion gain is 10.4 dB at lowest_gain, 10.4 dB above the row's limit before extraction. The isolation figure is above 170 dB everywhere because the schematic is exactly symmetric, so it says nothing yet about a real part.
+Every stage 1 row is met at both crossings. The smallest conversion gain is 10.35 dB at lowest_gain, 10.35 dB above the row's limit before extraction. The isolation figure is above 170 dB everywhere because the schematic is exactly symmetric, so it says nothing yet about a real part.
+
+The reading benches ran at the same two crossings, beside the locked corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - window_pulse_mv
+     - pulse_mv
+     - hold_ratio
+     - dump_residue_pct
+     - carry_over_pct
+     - idd_ma
+     - vce_max_v (stress)
+     - lv_vmax_v (stress)
+   * - tt
+     - 12.67
+     - 18.10
+     - 1.006
+     - 0.23
+     - 2.21
+     - 4.43
+     - 1.22
+     - 1.260
+   * - slow
+     - 6.75
+     - 9.79
+     - 0.984
+     - 2.22
+     - 3.63
+     - 4.26
+     - 1.13
+     - 1.274
+   * - fast
+     - 19.53
+     - 27.17
+     - 1.016
+     - 0.01
+     - 2.43
+     - 4.68
+     - 1.29
+     - 1.256
+   * - fast_hot
+     - 10.10
+     - 14.27
+     - 1.007
+     - 0.01
+     - 3.48
+     - 4.67
+     - 1.28
+     - 1.275
+   * - slow_cold (crossing)
+     - 12.64
+     - 17.54
+     - 0.954
+     - 4.46
+     - 5.50
+     - 4.14
+     - 1.31
+     - 1.256
+   * - lowest_gain (crossing)
+     - 6.65
+     - 9.51
+     - 1.011
+     - 0.02
+     - 2.78
+     - 4.31
+     - 1.08
+     - 1.273
+
+Every reading row is met at both crossings on the schematic. hold_ratio is least at slow_cold (0.954), where the dump residue also comes closest to its stretch limit. The psrr bench reads 71.5 dB at slow_cold and 58.9 dB at lowest_gain without mismatch. Under mismatch it is missed at tt (Stage 2 page), and the crossings were not run with samples.
 
 Operating point at the crossings
 --------------------------------
 
-At slow_cold the replica source keeps 240 mV across it against a vdss of 201 mV, so it stays saturated, and the template bias stack fits the 2.375 V supply. The quad base-collector junction is forward-biased by 331 mV at the template peak, the most of any corner, which at -40 C is still well below conduction (V_BE is about 0.88 V there), and the gain is the second highest of the six corners. The follower V_CE is largest at this crossing, because it equals R_L I_T / 2 plus a cold V_BE. Before the followers got their shared 500 ohm collector resistor, a run of the gain bench at this crossing read 1.42 V, above the 1.4 V lower bound of BV_CEO in the SG13G2 Process Specification (Section 3.1), and with it the largest V_CE of any HBT is 1.26 V.
+At slow_cold the replica source keeps 240 mV across it against a vdss of 201 mV, so it stays saturated, and the template bias stack fits the 2.375 V supply. The quad base-collector junction is forward-biased by 334 mV at the template peak, the most of any corner, which at -40 C is still well below conduction (V_BE is about 0.88 V there), and the gain is the second highest of the six corners. The follower V_CE is largest at this crossing, because it equals R_L I_T / 2 plus a cold V_BE. Before the followers got their shared 500 ohm collector resistor, a run of the gain bench at this crossing read 1.42 V, above the 1.4 V lower bound of BV_CEO in the SG13G2 Process Specification (Section 3.1), and with it the largest V_CE of any HBT is 1.26 V.
 
-At lowest_gain the foot of the replica stack, an rppd at res_bcs, gives the tail only 257 mV of V_DS against a vdss of 285 mV, so the tail sits at the edge of saturation and carries 1.94 mA instead of 2.0 mA. The gain rows still hold there with the margin above. The tail's output resistance at this crossing matters for the common-mode rejection that the PSRR bench of stage 2 will see, so that bench must be run at this crossing too.
+At lowest_gain the foot of the replica stack, an rppd at res_bcs, gives the tail only 257 mV of V_DS against a vdss of 285 mV, so the tail sits at the edge of saturation and carries 1.94 mA instead of 2.0 mA. The gain rows still hold there with the margin above. The psrr bench ran at this crossing too, without mismatch.
 
 What was not run
 ----------------
 
-Only the three stage 1 benches and the operating point ran at the crossings. The other crossings of the plan (fast process hot at low supply, and the passives against the transistors at 27 C), were not run. Nothing of stage 2 exists yet, and no run used mismatch or an extracted netlist.
+The other crossings of the plan (fast process hot at low supply, and the passives against the transistors at 27 C) were not run. No crossing run used mismatch or an extracted netlist.

@@ -43,7 +43,7 @@ Xcore tp tn rfp rfn midp midn tail 0 multiplier_core
 
 """
 
-STAGE1_DECK = """* correlator stage 1 transient rate, the gain bench at 25 GHz in phase
+STAGE1_DECK = """* correlator transient rate, the gain bench at 25 GHz in phase
 .lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerMOShv.lib mos_tt
 .lib {models}/cornerHBT.lib hbt_typ
@@ -64,7 +64,12 @@ Vrp rf_p 0 sin(0 0.5m 25g)
 Vrn rf_n 0 sin(0 -0.5m 25g)
 Rrp rf_p rfp 50
 Rrn rf_n rfn 50
-Xdut rfp rfn tp tn ibias vdd 0 correlator
+Vdump dump 0 0
+Vint int 0 0
+Vpol pol 0 0
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+Xdut rfp rfn tp tn dump int pol outp outn ibias vdd 0 correlator
 
 """
 

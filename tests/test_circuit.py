@@ -77,7 +77,7 @@ def test_multiplier_core():
 
 def test_correlator_front_end():
     circuit = correlator()
-    assert circuit.ports == ["RFP", "RFN", "TP", "TN", "IBIAS", "VDD", "VSS"]
+    assert circuit.ports == ["RFP", "RFN", "TP", "TN", "DUMP", "INT", "POL", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
 
     # every device is a kit PCell, and the core is whole behind the coupling capacitors
     core = {instance.name: instance for instance in multiplier_core().instances}
@@ -88,12 +88,36 @@ def test_correlator_front_end():
         capacitor = circuit.device(f"C{port}")[0]
         assert capacitor.pcell == "cmim" and capacitor.pins == {"PLUS": port, "MINUS": base}
 
-    # thin oxide only at the tail, thick oxide wherever more than 1.2 V can stand
+    # thin oxide only where every terminal stays near ground: the tails, stage 2's low side and its switches
     thin = {instance.name for instance in circuit.instances if instance.pcell in ("nmos", "pmos")}
-    assert thin == {"MTAIL", "MTDIODE"}
-    for sink in ("MSINKP", "MSINKN"):
-        assert circuit.device(sink)[0].pcell == "nmosHV"
+    assert {"MTAIL", "MTDIODE", "MS2TAIL", "MSXP", "MSXN", "MDP", "MDN", "MWSP", "MWSN", "MWXP", "MWXN"} <= thin
+    for sink in ("MSINKP", "MSINKN", "MLP", "MLN", "MOUTP", "MOUTN", "MRXP", "MRXN", "MINTB", "MPINTB"):
+        assert circuit.device(sink)[0].pcell in ("nmosHV", "pmosHV")
     assert circuit.device("MTAIL")[0].params == sizing.TAIL
+
+    # thin-oxide pmos sit in wells at their own source, never at VDD
+    for instance in circuit.instances:
+        if instance.pcell == "pmos":
+            assert instance.pins["bulk"] == instance.pins["S"], instance.name
+
+
+def test_stage2_windows_and_polarity():
+    circuit = correlator()
+
+    # straight while POL is low, crossed while it is high, both gated by INT
+    assert pins(circuit, "MWSP", "S") == {"OUTP"} and pins(circuit, "MWSN", "S") == {"OUTN"}
+    assert pins(circuit, "MWXP", "S") == {"OUTN"} and pins(circuit, "MWXN", "S") == {"OUTP"}
+    assert pins(circuit, "MWSP", "G") == {"GS"} and pins(circuit, "MWXP", "G") == {"GX"}
+    assert pins(circuit, "MGSP", "S") == pins(circuit, "MGXP", "S") == {"INT"}
+    assert pins(circuit, "MGSP", "G") == {"POL"} and pins(circuit, "MGXP", "G") == {"GS"}
+
+    # dump and X reset go to the reference, and C_h hangs on each output
+    assert pins(circuit, "MDP", "S") == pins(circuit, "MRXP", "S") == {"VREF"}
+    assert pins(circuit, "MDP", "G") == {"DUMP"} and pins(circuit, "MRXP", "G") == {"INTB"}
+    assert pins(circuit, "CHP", "PLUS") == {"OUTP"} and pins(circuit, "CHN", "PLUS") == {"OUTN"}
+
+    # a correlated pulse lowers MIDP, so QS2N's collector must feed XP
+    assert pins(circuit, "QS2P", "B") == {"B2P"} and pins(circuit, "MOUTP", "G") == {"C2N"}
 
 
 def test_correlator_netlist_has_no_ideal_element():
@@ -101,7 +125,7 @@ def test_correlator_netlist_has_no_ideal_element():
     body = [line for line in lines[2:-1] if line.strip()]
     assert body and all(line.startswith("X") for line in body)
     models = {line.split()[-1 - len([word for word in line.split() if "=" in word])] for line in body}
-    assert models <= {"npn13G2", "sg13_lv_nmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
+    assert models <= {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 
 
 def test_committed_netlists(tmp_path):

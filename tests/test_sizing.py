@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from designs.correlator import sizing
@@ -151,18 +152,31 @@ def test_multiplier_output_small_and_large():
         -sizing.TAIL_CURRENT, rel=1e-6)
 
 
+class FakeQuad:
+    slope_voltage = 0.026
+    transconductance = 0.02
+    emitter_resistance = 0.0
+
+
+def bench_at_tt(bench, figure):
+    """One figure of a bench at tt on the schematic, from signoff sim in a folder of its own."""
+    result = subprocess.run(["signoff", "sim", "signoff/correlator.toml", bench, "--corner", "tt", "--schematic",
+                             "--samples", "0", "--out", f"build/signoff/{PREFIX}{bench}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, f"signoff sim failed:\n{output}"
+    found = re.findall(rf"\b{figure}\s*=\s*([^,\s]+)", output)
+    assert len(found) == 1, f"signoff sim printed {figure} {len(found)} times:\n{output}"
+    value = float(found[0])
+    assert math.isfinite(value)
+    return value
+
+
 # Conversion gain
 def test_conversion_gain_against_the_bench():
     typical = derivation("tt")
     formula = sizing.decibels(typical.gain)
-    result = subprocess.run(["signoff", "sim", "signoff/correlator.toml", "gain", "--corner", "tt", "--schematic"],
-                            cwd=ROOT, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"signoff sim failed:\n{output}"
-    found = re.findall(r"\bgain_25g_db\s*=\s*([^,\s]+)", output)
-    assert len(found) == 1, f"signoff sim printed gain_25g_db {len(found)} times:\n{output}"
-    bench = float(found[0])
-    assert math.isfinite(bench)
+    bench = bench_at_tt("gain", "gain_25g_db")
     print(f"conversion gain at tt: bench {bench:.2f} dB, formula {formula:.2f} dB")
     assert formula - 3 <= bench <= formula + 1
 
@@ -171,6 +185,32 @@ def test_conversion_gain_against_the_bench():
 def test_hold_voltage():
     assert sizing.hold_voltage(1e-3, 1e-12, 0.9, 400, 2e-15) == pytest.approx(0.72e-3, rel=1e-9)
     assert sizing.hold_voltage(1e-3, 1e-12, 0.9, 400, -2e-15) == pytest.approx(-0.72e-3, rel=1e-9)
+
+
+def test_pulse_charge_limits():
+    from designs.correlator import monopulse
+    time, unit = monopulse.monopulse()
+    gm = 30e-3
+
+    # a template far above the quad's switching range multiplies the echo by its own sign
+    switched = sizing.pulse_charge(gm, FakeQuad(), template_scale=1e3)
+    assert switched == pytest.approx(gm * sizing.RF_PULSE * np.trapezoid(np.abs(unit), time), rel=1e-3)
+
+    # an inverted echo or template inverts the charge
+    assert sizing.pulse_charge(gm, FakeQuad(), rf_scale=-sizing.RF_PULSE) == pytest.approx(
+        -sizing.pulse_charge(gm, FakeQuad()), rel=1e-12)
+    assert sizing.pulse_charge(gm, FakeQuad(), template_scale=-sizing.TEMPLATE_PULSE) < 0
+
+
+def test_pulse_hold_against_the_bench():
+    typical = derivation("tt")
+    formula = typical.pulse_hold * 1e3
+    bench = bench_at_tt("pulse", "window_pulse_mv")
+    print(f"held pulse of one window at tt: bench {bench:.2f} mV, V_hold relation {formula:.2f} mV")
+
+    # The relation leaves out the pin attenuation and what the coupling network takes at GHz,
+    # so the bench sits below it; a factor of 2 either way fails.
+    assert 0.65 * formula <= bench <= 1.1 * formula
 
 
 # Passives

@@ -31,17 +31,18 @@ def multiplier_core():
     return core
 
 
-CORRELATOR_PORTS = ["RFP", "RFN", "TP", "TN", "IBIAS", "VDD", "VSS"]
+CORRELATOR_PORTS = ["RFP", "RFN", "TP", "TN", "DUMP", "INT", "POL", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
 
 # core ports to correlator nets: the bases sit behind the coupling capacitors
 CORE_NETS = {"TP": "TBP", "TN": "TBN", "RFP": "RBP", "RFN": "RBN",
              "MIDP": "MIDP", "MIDN": "MIDN", "TAIL": "TAIL", "VSS": "VSS"}
 
 UNIT = {"Nx": 1}
+STAGE2_UNIT = {"Nx": sizing.STAGE2_UNITS}
 
 
 def correlator():
-    """Stage 1: coupling, bias, the multiplier core, loads, C_int and the emitter followers."""
+    """Stage 1 (coupling, bias, multiplier, loads, C_int, followers) and the windowed Gm-C hold."""
     circuit = Circuit("correlator", list(CORRELATOR_PORTS))
     add = circuit.add
 
@@ -49,7 +50,8 @@ def correlator():
     for port, base, bias in (("RFP", "RBP", "BIASR"), ("RFN", "RBN", "BIASR"),
                              ("TP", "TBP", "BIAST"), ("TN", "TBN", "BIAST")):
         add(f"C{port}", "cmim", sizing.COUPLING, {"PLUS": port, "MINUS": base})
-        add(f"R{port}", "rppd", sizing.BIAS_RESISTOR, {"PLUS": bias, "MINUS": base})
+        resistor = sizing.TEMPLATE_BIAS_RESISTOR if bias == "BIAST" else sizing.BIAS_RESISTOR
+        add(f"R{port}", "rppd", resistor, {"PLUS": bias, "MINUS": base})
 
     # mirrors
     add("MBIAS", "nmosHV", sizing.BIAS_DIODE, {"D": "IBIAS", "G": "IBIAS", "S": "VSS"})
@@ -85,8 +87,11 @@ def correlator():
     add("QFOLLOWP", "npn13G2", UNIT, {"C": "FOLLOWC", "B": "MIDP", "E": "SHIFTP"})
     add("QFOLLOWN", "npn13G2", UNIT, {"C": "FOLLOWC", "B": "MIDN", "E": "SHIFTN"})
 
+    stage2(circuit)
+
     mirror_current = sizing.BIAS_CURRENT
-    supply = TAIL_CURRENT + 2 * sizing.FOLLOWER_CURRENT + sizing.REPLICA_CURRENT + 2 * mirror_current
+    supply = TAIL_CURRENT + 2 * sizing.FOLLOWER_CURRENT + sizing.REPLICA_CURRENT + 2 * mirror_current \
+        + stage2_supply()
     circuit.currents = {
         "VDD": supply, "VSS": supply + mirror_current, "IBIAS": mirror_current, "PGATE": mirror_current,
         "NGATE": mirror_current, "TAIL": TAIL_CURRENT, "MIDP": RF_DEVICE_CURRENT, "MIDN": RF_DEVICE_CURRENT,
@@ -99,9 +104,106 @@ def correlator():
         "TBP": sizing.TEMPLATE_RMS_CURRENT, "TBN": sizing.TEMPLATE_RMS_CURRENT,
         "RFP": sizing.RF_RMS_CURRENT, "RFN": sizing.RF_RMS_CURRENT,
         "RBP": sizing.RF_RMS_CURRENT, "RBN": sizing.RF_RMS_CURRENT,
+        **stage2_currents(),
     }
     circuit.check()
     return circuit
+
+
+def stage2(circuit):
+    """Gm-C hold: the pair, its mirrors and sinks, CMFB, reference, switches and C_h."""
+    add = circuit.add
+
+    # AC coupling from the followers, so that no stage 1 offset reaches the hold
+    add("CC2P", "cmim", sizing.STAGE2_COUPLING, {"PLUS": "SHIFTP", "MINUS": "B2P"})
+    add("CC2N", "cmim", sizing.STAGE2_COUPLING, {"PLUS": "SHIFTN", "MINUS": "B2N"})
+    add("RB2P", "rppd", sizing.STAGE2_BASE_RESISTOR, {"PLUS": "VB2", "MINUS": "B2P"})
+    add("RB2N", "rppd", sizing.STAGE2_BASE_RESISTOR, {"PLUS": "VB2", "MINUS": "B2N"})
+
+    # base bias: V_BE plus an rppd drop, so the stage 2 tail keeps its headroom
+    add("MPB2", "pmosHV", sizing.STAGE2_BIAS_SOURCE, {"D": "VB2", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
+    add("RB2", "rppd", sizing.STAGE2_BIAS_RESISTOR, {"PLUS": "VB2", "MINUS": "VB2D"})
+    add("QB2", "npn13G2", UNIT, {"C": "VB2D", "B": "VB2D", "E": "VSS"})
+
+    # degenerated pair
+    add("QS2P", "npn13G2", STAGE2_UNIT, {"C": "C2P", "B": "B2P", "E": "E2P"})
+    add("QS2N", "npn13G2", STAGE2_UNIT, {"C": "C2N", "B": "B2N", "E": "E2N"})
+    add("RDEGP", "rppd", sizing.DEGENERATION, {"PLUS": "E2P", "MINUS": "S2TAIL"})
+    add("RDEGN", "rppd", sizing.DEGENERATION, {"PLUS": "E2N", "MINUS": "S2TAIL"})
+    add("MS2TAIL", "nmos", sizing.STAGE2_TAIL, {"D": "S2TAIL", "G": "NGATE", "S": "VSS"})
+
+    # mirror loads, crossed so that a correlated pulse raises XP over XN
+    add("MLP", "pmosHV", sizing.MIRROR_DIODE, {"D": "C2P", "G": "C2P", "S": "VDD", "bulk": "VDD"})
+    add("MLN", "pmosHV", sizing.MIRROR_DIODE, {"D": "C2N", "G": "C2N", "S": "VDD", "bulk": "VDD"})
+    add("MOUTP", "pmosHV", sizing.MIRROR_OUTPUT, {"D": "XP", "G": "C2N", "S": "VDD", "bulk": "VDD"})
+    add("MOUTN", "pmosHV", sizing.MIRROR_OUTPUT, {"D": "XN", "G": "C2P", "S": "VDD", "bulk": "VDD"})
+    add("MSXP", "nmos", sizing.OUTPUT_SINK, {"D": "XP", "G": "CMG", "S": "VSS"})
+    add("MSXN", "nmos", sizing.OUTPUT_SINK, {"D": "XN", "G": "CMG", "S": "VSS"})
+
+    # swing limit: V_BE across X keeps every thin-oxide device at X and OUT under 1.32 V
+    add("QCLP", "npn13G2", UNIT, {"C": "XP", "B": "XP", "E": "XN"})
+    add("QCLN", "npn13G2", UNIT, {"C": "XN", "B": "XN", "E": "XP"})
+
+    # CMFB: two pmos pairs against VREF steer current into the sink diode
+    add("MCMD", "nmos", sizing.CMFB_DIODE, {"D": "CMG", "G": "CMG", "S": "VSS"})
+    for side, node in (("A", "XP"), ("B", "XN")):
+        tail = f"CMT{side}"
+        add(f"MCT{side}", "pmosHV", sizing.CMFB_SOURCE, {"D": tail, "G": "PGATE", "S": "VDD", "bulk": "VDD"})
+        add(f"MC{side}X", "pmos", sizing.CMFB_PAIR, {"D": "VSS", "G": node, "S": tail, "bulk": tail})
+        add(f"MC{side}R", "pmos", sizing.CMFB_PAIR, {"D": "CMG", "G": "VREF", "S": tail, "bulk": tail})
+
+    # output common-mode reference
+    add("MPREF", "pmosHV", sizing.REFERENCE_SOURCE, {"D": "VREF", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
+    add("RREF", "rppd", sizing.REFERENCE_RESISTOR, {"PLUS": "VREF", "MINUS": "VSS"})
+    add("CREF", "cmim", sizing.REFERENCE_CAPACITOR, {"PLUS": "VREF", "MINUS": "VSS"})
+
+    # window gates, supplied from INT: GS = INT and not POL, GX = INT and POL
+    for gate, control in (("GS", "POL"), ("GX", "GS")):
+        add(f"M{gate}P", "pmos", sizing.GATE_PMOS, {"D": gate, "G": control, "S": "INT", "bulk": "INT"})
+        add(f"M{gate}N", "nmos", sizing.GATE_NMOS, {"D": gate, "G": control, "S": "VSS"})
+        add(f"M{gate}D", "nmos", sizing.GATE_PULLDOWN, {"D": gate, "G": "NGATE", "S": "VSS"})
+
+    # window switches: straight with POL low, crossed with POL high
+    add("MWSP", "nmos", sizing.WINDOW_SWITCH, {"D": "XP", "G": "GS", "S": "OUTP"})
+    add("MWSN", "nmos", sizing.WINDOW_SWITCH, {"D": "XN", "G": "GS", "S": "OUTN"})
+    add("MWXP", "nmos", sizing.WINDOW_SWITCH, {"D": "XP", "G": "GX", "S": "OUTN"})
+    add("MWXN", "nmos", sizing.WINDOW_SWITCH, {"D": "XN", "G": "GX", "S": "OUTP"})
+
+    # X reset: thick oxide, because its gate rises to about 1.7 V while INT is low
+    add("MINTB", "nmosHV", sizing.INVERTER_NMOS, {"D": "INTB", "G": "INT", "S": "VSS"})
+    add("MPINTB", "pmosHV", sizing.INVERTER_SOURCE, {"D": "INTB", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
+    # Two diodes hold the reset gate below VDD, so that supply ripple does not reach it.
+    add("MCLA", "nmosHV", sizing.GATE_CLAMP, {"D": "INTB", "G": "INTB", "S": "INTC"})
+    add("MCLB", "nmosHV", sizing.GATE_CLAMP, {"D": "INTC", "G": "INTC", "S": "VSS"})
+    add("MRXP", "nmosHV", sizing.RESET_SWITCH, {"D": "XP", "G": "INTB", "S": "VREF"})
+    add("MRXN", "nmosHV", sizing.RESET_SWITCH, {"D": "XN", "G": "INTB", "S": "VREF"})
+
+    # dump and hold
+    add("MDP", "nmos", sizing.DUMP_SWITCH, {"D": "OUTP", "G": "DUMP", "S": "VREF"})
+    add("MDN", "nmos", sizing.DUMP_SWITCH, {"D": "OUTN", "G": "DUMP", "S": "VREF"})
+    add("CHP", "cmim", sizing.HOLD_CAPACITOR, {"PLUS": "OUTP", "MINUS": "VSS"})
+    add("CHN", "cmim", sizing.HOLD_CAPACITOR, {"PLUS": "OUTN", "MINUS": "VSS"})
+
+
+def stage2_supply():
+    return (sizing.STAGE2_TAIL_CURRENT * (1 + sizing.STAGE2_MIRROR_RATIO) + 2 * sizing.STAGE2_CMFB_CURRENT
+            + sizing.REFERENCE_CURRENT + sizing.STAGE2_BIAS_CURRENT + sizing.INVERTER_CURRENT)
+
+
+def stage2_currents():
+    branch = sizing.STAGE2_TAIL_CURRENT / 2
+    output = branch * sizing.STAGE2_MIRROR_RATIO
+    switch = output
+    return {
+        "B2P": sizing.RF_RMS_CURRENT, "B2N": sizing.RF_RMS_CURRENT,
+        "VB2": sizing.STAGE2_BIAS_CURRENT, "VB2D": sizing.STAGE2_BIAS_CURRENT,
+        "C2P": branch, "C2N": branch, "E2P": branch, "E2N": branch, "S2TAIL": sizing.STAGE2_TAIL_CURRENT,
+        "XP": output, "XN": output, "CMG": sizing.STAGE2_CMFB_CURRENT,
+        "CMTA": sizing.STAGE2_CMFB_CURRENT, "CMTB": sizing.STAGE2_CMFB_CURRENT,
+        "VREF": sizing.REFERENCE_CURRENT + switch, "OUTP": switch, "OUTN": switch,
+        "INTB": sizing.INVERTER_CURRENT, "INTC": sizing.INVERTER_CURRENT, "GS": 0.1e-3, "GX": 0.1e-3,
+        "INT": 0.2e-3, "POL": 0.1e-3, "DUMP": 0.1e-3,
+    }
 
 
 CIRCUITS = {"multiplier_core": multiplier_core, "correlator": correlator}

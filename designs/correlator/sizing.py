@@ -28,7 +28,9 @@ TOP_FREQUENCY = 29e9
 LOAD = {"w": "4u", "l": "5.9u", "b": "0"}                  # R_L, rppd
 INTEGRATOR = {"w": "8u", "l": "8u"}                        # C_int, cmim
 COUPLING = {"w": "36.5u", "l": "36.5u"}                        # series capacitors, cmim
-BIAS_RESISTOR = {"w": "0.5u", "l": "6u", "b": "0"}         # base bias, rppd
+BIAS_RESISTOR = {"w": "0.5u", "l": "6u", "b": "0"}         # RF base bias, rppd
+TEMPLATE_BIAS_RESISTOR = {"w": "0.5u", "l": "0.75u", "b": "0"}   # template base bias, about 400 ohm, rppd
+TEMPLATE_BIAS_OHMS = 400.0
 DROP_RESISTOR = {"w": "1u", "l": "0.9u", "b": "0"}         # template replica drop, rppd
 FOOT_RESISTOR = {"w": "1u", "l": "5.7u", "b": "0"}          # replica stack foot, rppd
 FOLLOWER_COLLECTOR = {"w": "2u", "l": "3.6u", "b": "0"}    # 500 ohm shared by both followers, rppd
@@ -43,6 +45,42 @@ TAIL_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}         # sg13_hv_pmos, 50 uA
 TAIL_DIODE = {"w": "6u", "l": "1u", "ng": "1"}           # sg13_lv_nmos, 50 uA
 TAIL = {"w": "240u", "l": "1u", "ng": "60"}               # sg13_lv_nmos, I_T
 
+# stage 2: AC-coupled degenerated pair, hv pmos mirror loads, lv nmos sinks, CMFB and switches
+STAGE2_TAIL_CURRENT = 0.3e-3
+STAGE2_MIRROR_RATIO = 3              # output branch over pair collector current
+STAGE2_CMFB_CURRENT = 50e-6          # each of the two CMFB pairs
+REFERENCE_CURRENT = 100e-6           # into the output common-mode reference
+STAGE2_BIAS_CURRENT = 50e-6          # stage 2 base bias stack
+INVERTER_CURRENT = 50e-6             # pull-up of the X reset gate
+LOAD_BENCH_CAPACITANCE = 50e-15      # OUTP and OUTN load in the benches
+HOLD_SIDE_CAPACITANCE = 97e-15 + LOAD_BENCH_CAPACITANCE   # C_h at cap_typ and the bench load
+STAGE2_UNITS = 2
+STAGE2_COUPLING = {"w": "36.5u", "l": "36.5u"}             # SHIFT to stage 2 bases, cmim
+STAGE2_BASE_RESISTOR = {"w": "0.5u", "l": "18u", "b": "0"}  # 10 kohm from VB2 to each base, rppd
+STAGE2_BIAS_RESISTOR = {"w": "0.5u", "l": "18u", "b": "0"}  # 10 kohm above the bias diode, rppd
+DEGENERATION = {"w": "2u", "l": "1.44u", "b": "0"}         # 200 ohm emitter resistors, rppd
+STAGE2_TAIL = {"w": "36u", "l": "1u", "ng": "9"}           # sg13_lv_nmos, 6 x 50 uA
+STAGE2_BIAS_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}  # sg13_hv_pmos, 50 uA
+MIRROR_DIODE = {"w": "15u", "l": "0.5u", "ng": "3"}        # sg13_hv_pmos, pair collector load
+MIRROR_OUTPUT = {"w": "45u", "l": "0.5u", "ng": "9"}       # sg13_hv_pmos, output branch
+OUTPUT_SINK = {"w": "36u", "l": "1u", "ng": "9"}           # sg13_lv_nmos, output branch
+CMFB_DIODE = {"w": "4u", "l": "1u", "ng": "1"}             # sg13_lv_nmos, a ninth of a sink
+CMFB_PAIR = {"w": "6u", "l": "0.3u", "ng": "1"}            # sg13_lv_pmos
+CMFB_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}         # sg13_hv_pmos, 50 uA
+REFERENCE_SOURCE = {"w": "40u", "l": "0.5u", "ng": "8"}    # sg13_hv_pmos, 100 uA
+REFERENCE_RESISTOR = {"w": "1u", "l": "16.6u", "b": "0"}   # 4.5 kohm, rppd
+REFERENCE_CAPACITOR = {"w": "26u", "l": "26u"}             # cmim, about 1 pF
+HOLD_CAPACITOR = {"w": "8u", "l": "8u"}                    # C_h, cmim, each output to VSS
+WINDOW_SWITCH = {"w": "1u", "l": "0.13u", "ng": "1"}       # sg13_lv_nmos
+DUMP_SWITCH = {"w": "6u", "l": "0.13u", "ng": "1"}         # sg13_lv_nmos
+RESET_SWITCH = {"w": "4u", "l": "0.45u", "ng": "1"}        # sg13_hv_nmos, gate near 1.8 V in hold
+GATE_PMOS = {"w": "1u", "l": "0.13u", "ng": "1"}           # sg13_lv_pmos, supplied from INT
+GATE_NMOS = {"w": "1u", "l": "0.13u", "ng": "1"}           # sg13_lv_nmos
+GATE_PULLDOWN = {"w": "0.3u", "l": "2u", "ng": "1"}        # sg13_lv_nmos, about 1 uA
+INVERTER_NMOS = {"w": "10u", "l": "0.45u", "ng": "2"}      # sg13_hv_nmos, INT to the reset gate
+INVERTER_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}     # sg13_hv_pmos, 50 uA
+GATE_CLAMP = {"w": "16u", "l": "0.5u", "ng": "4"}         # sg13_hv_nmos, two diodes under the reset gate
+
 
 # Sizing runs
 # Everything below derives the design from the kit's models at each corner. Imports sit here so
@@ -56,6 +94,8 @@ import shutil  # noqa: E402
 import subprocess  # noqa: E402
 import sys  # noqa: E402
 import tomllib  # noqa: E402
+
+import numpy as np  # noqa: E402
 from dataclasses import dataclass  # noqa: E402
 
 from gusset import measure  # noqa: E402
@@ -526,7 +566,7 @@ def operating_point(entry, case=None):
         "Rrfn rfn 0 50",
         "Rtp tp 0 50",
         "Rtn tn 0 50",
-        "Xdut rfp rfn tp tn ibias vdd 0 correlator",
+        *HOLD_CONTROLS,
     ]
     control = ["op"]
     for node in NODES:
@@ -539,6 +579,139 @@ def operating_point(entry, case=None):
                    control, files=files)
     values = {name: log.value(name) for name in list(DEVICES) + ["supply_current"]}
     return OperatingPoint(entry, {node: log.value(node) for node in NODES}, **values)
+
+
+# Stage 2
+# With INT high the window switches join X to OUT, so the outputs show what a window integrates onto:
+# the transconductance from MID, the capacitance between the outputs, and the resistance that leaks.
+
+HOLD_CONTROLS = [
+    "Vdump dump 0 0",
+    "Vpol pol 0 0",
+    "Cloadp outp 0 50f",
+    "Cloadn outn 0 50f",
+    "Xdut rfp rfn tp tn dump int pol outp outn ibias vdd 0 correlator",
+]
+STAGE2_PROBE = 100e6                 # Hz, well below 1 / tau1 and above the coupling corner
+PULSE_TARGET = 5e-3                  # V on C_h for each nominal pulse
+RF_PULSE = 2e-3                      # V peak-to-peak, differential source EMF
+TEMPLATE_PULSE = 0.7
+WINDOW_MATCH = 2e-12                 # s, length difference of the two windows in the budget
+STAGE2_OFFSET = 10e-3                # V at the stage 2 input, the budget's offset
+SLOW_STEP = 3e-3                     # V at the stage 2 input after a template pulse
+SWITCH_OXIDE = 8.5e-3                # F/m^2, sg13_lv_nmos gate oxide capacitance, estimate
+SWITCH_THRESHOLD = 0.4               # V
+INJECTION_MISMATCH = 0.1             # the crossed pair's charge against the straight pair's
+
+
+@dataclass(frozen=True)
+class Stage2:
+    follower_gain: float          # B2 over MID, differential, AC coupling included
+    transconductance: float       # short-circuit output current over MID, signed
+    capacitance: float            # differential, between OUTP and OUTN with the window open
+    resistance: float             # differential, the same
+    reference: float              # V(VREF), the output common mode
+
+    @property
+    def rate(self):
+        """dV_out/dt per volt at MID, 1/s; positive for a correct correlator."""
+        return -self.transconductance / self.capacitance
+
+    @property
+    def leak_time(self):
+        return self.resistance * self.capacitance
+
+
+def stage2(entry, case=None):
+    """Window-open AC figures of stage 2 from two small decks."""
+    from designs.correlator.circuit import correlator
+    from gusset.views import spice
+
+    files = {"correlator.spice": spice(correlator(), f"{GENERATOR} from designs/correlator/circuit.py")}
+    common = [".include correlator.spice", f"Vdd vdd 0 {entry.vdd:g}", f"Ibias vdd ibias {BIAS_CURRENT:g}",
+              "Rrfp rfp 0 50", "Rrfn rfn 0 50", "Rtp tp 0 50", "Rtn tn 0 50", "Vint int 0 1.2", *HOLD_CONTROLS]
+
+    # drive MID through large capacitors and short the outputs at AC
+    drive = common + ["Cdrivep xdut.midp drivep 1", "Vdrivep drivep 0 dc 0 ac 0.5",
+                      "Cdriven xdut.midn driven 1", "Vdriven driven 0 dc 0 ac -0.5",
+                      "Cshort outp short 1", "Vshort short outn 0"]
+    control = ["op"] + echo("reference", "v(xdut.vref)")
+    control += [f"ac lin 1 {STAGE2_PROBE:g} {STAGE2_PROBE:g}"]
+    control += echo("follower_gain", "real(v(xdut.b2p) - v(xdut.b2n))")
+    control += echo("transconductance", "real(i(vshort))")
+    control += echo("frequency", "real(frequency)")
+    first = simulate(case or f"stage2_gm_{entry.name}", entry, f"Stage 2 transconductance, corner {entry.name}",
+                     drive, control, files=files)
+
+    # push a current between the outputs
+    load = common + ["Iload outn outp dc 0 ac 1"]
+    control = [f"ac lin 1 {STAGE2_PROBE:g} {STAGE2_PROBE:g}"]
+    control += echo("conductance", "real(1 / (v(outp) - v(outn)))")
+    control += echo("susceptance", "imag(1 / (v(outp) - v(outn)))")
+    second = simulate(f"{case or 'stage2'}_load_{entry.name}", entry, f"Stage 2 output, corner {entry.name}",
+                      load, control, files=files)
+
+    if abs(first.value("frequency") / STAGE2_PROBE - 1) > 1e-6:
+        raise SizingError(f"the AC run ended at {first.value('frequency'):g} Hz; see {first.path}")
+    conductance, susceptance = second.value("conductance"), second.value("susceptance")
+    if conductance <= 0 or susceptance <= 0:
+        raise SizingError(f"the outputs do not look like a leaky capacitor; see {second.path}")
+    return Stage2(first.value("follower_gain"), first.value("transconductance"),
+                  susceptance / (2 * math.pi * STAGE2_PROBE), 1 / conductance, first.value("reference"))
+
+
+def pulse_charge(rf_gm, quad_unit, rf_scale=RF_PULSE, template_scale=TEMPLATE_PULSE):
+    """Q of one nominal pulse: G_m,RF v_rf times the quad's tanh switching by the template."""
+    from designs.correlator import monopulse
+
+    time, unit = monopulse.monopulse()
+    switching = np.tanh(template_scale * unit / (2 * quad_unit.slope_voltage
+                                                 * (1 + quad_unit.transconductance * quad_unit.emitter_resistance)))
+    return float(np.trapezoid(rf_gm * rf_scale * unit * switching, time))
+
+
+def pulse_hold(result):
+    """Held voltage of one window: V_hold with the leak over the time from the pulse to the close."""
+    from designs.correlator.benches import sequence
+
+    held = hold_voltage(1.0, 1.0, 1.0, result.passives.load, result.charge) * result.stage2.rate
+    settle = sequence.WINDOW_TRAIL + sequence.PULSE_LENGTH / 2
+    return held * math.exp(-settle / result.stage2.leak_time)
+
+
+def shared_fraction(stage):
+    """Part of the held value that X, reset to its common mode, takes when a window opens."""
+    side = 2 * stage.capacitance
+    return max(side - HOLD_SIDE_CAPACITANCE, 0.0) / side
+
+
+def chopping_budget(result):
+    """What a window pair leaves, in V at the output, for the budget's offset and disturbances."""
+    from designs.correlator.benches import sequence
+
+    stage = result.stage2
+    rate = abs(stage.rate) / stage.follower_gain          # per volt at the stage 2 input
+    window = sequence.WINDOW_LENGTH
+    offset_window = rate * STAGE2_OFFSET * window
+
+    # channel charge of one window switch, half of it onto the output it leaves
+    overdrive = 1.2 - stage.reference - SWITCH_THRESHOLD
+    width, length = (float(sizing_value) * 1e-6 for sizing_value in
+                     (WINDOW_SWITCH["w"].rstrip("u"), WINDOW_SWITCH["l"].rstrip("u")))
+    injected = 0.5 * SWITCH_OXIDE * width * length * overdrive
+    side = 2 * stage.capacitance
+
+    # the slow step after each template pulse decays with the template bias network
+    bias = TEMPLATE_BIAS_OHMS
+    decay = math.exp(-(window + sequence.WINDOW_GAP) / (bias * COUPLING_CAPACITANCE))
+    return {
+        "unequal window lengths": rate * STAGE2_OFFSET * WINDOW_MATCH,
+        "unequal injected charge": INJECTION_MISMATCH * injected / side * 2,
+        "slow disturbance between the windows": rate * SLOW_STEP * decay * window,
+        "leak of window 1 during window 2": offset_window * window / stage.leak_time,
+        "window 1 shared with X as window 2 opens": offset_window * shared_fraction(stage),
+        "offset of one window, for scale": offset_window,
+    }
 
 
 # Corner derivation
@@ -560,6 +733,7 @@ class Derivation:
     rf: Unit               # design current, RF V_CE from the op
     roles: dict            # role to Unit at the op's own currents
     sweep: list            # Units over SWEEP_CURRENTS at the quad V_CE
+    stage2: Stage2
 
     @property
     def rf_gm(self):
@@ -576,6 +750,14 @@ class Derivation:
     @property
     def gain(self):
         return conversion_gain(self.rf_gm, self.passives.load)
+
+    @property
+    def charge(self):
+        return pulse_charge(self.rf_gm, self.quad)
+
+    @property
+    def pulse_hold(self):
+        return pulse_hold(self)
 
     def ft_met(self, role):
         return self.roles[role].transit_frequency > ft_limit()
@@ -613,7 +795,10 @@ def derive(entry, prefix=""):
     ]
     points += [(current, point.quad_collector_emitter) for current in SWEEP_CURRENTS]
     figures = units(entry, points, f"{prefix}units_{entry.name}")
-    return Derivation(entry, found, point, figures[0], figures[1], dict(zip(ROLES, figures[2:7])), figures[7:])
+    print(f"{entry.name}: stage 2 with a window open", flush=True)
+    second = stage2(entry, f"{prefix}stage2_{entry.name}")
+    return Derivation(entry, found, point, figures[0], figures[1], dict(zip(ROLES, figures[2:7])), figures[7:],
+                      second)
 
 
 # Document
@@ -843,7 +1028,72 @@ def document(results):
     ]
 
     lines += transit_section(results, limit)
+    lines += stage2_section(results)
     return "\n".join(lines) + "\n"
+
+
+def stage2_section(results):
+    from designs.correlator.benches import sequence
+
+    lines = [
+        "Stage 2",
+        "-------",
+        "",
+        "Stage 2 takes the follower outputs through cap_cmim coupling capacitors, so that no stage 1 "
+        "offset reaches it, into a degenerated npn13G2 pair. Its hv pmos mirrors source the outputs X, "
+        "the lv nmos sinks return the current, and a CMFB sets X near the reference VREF. The window "
+        "switches join X to OUTP and OUTN, where C_h (cap_cmim) sits on each output. Each stage 2 deck "
+        "opens a window (INT high, POL and DUMP low) and measures at "
+        f"{STAGE2_PROBE / 1e6:g} MHz: the follower gain A_f from MID to the stage 2 bases, the short-circuit "
+        "current between the outputs per volt at MID, and the admittance between the outputs with the "
+        "bench's 50 fF a side. A window integrates at dV_out/dt = rate x v_MID, and the output resistance "
+        "leaks what it holds with the time constant R C.",
+        "",
+        "Q is the integral of G_m,RF v_rf times the quad's tanh switching by the template, over the "
+        f"{RF_PULSE * 1e3:g} mVpp monopulse and the {TEMPLATE_PULSE * 1e3:g} mVpp template of tests/cases "
+        "(source EMF). The held pulse of one window is R_L Q times the rate, reduced by the leak over the "
+        f"{(sequence.WINDOW_TRAIL + sequence.PULSE_LENGTH / 2) * 1e9:.3g} ns from the middle of the pulse to "
+        f"the close. The design target is {PULSE_TARGET * 1e3:g} mV a pulse.",
+        "",
+    ]
+    rows = []
+    for result in results:
+        stage = result.stage2
+        held = result.pulse_hold
+        rows.append([label(result.corner), f"{stage.follower_gain:.3f}", f"{-stage.transconductance * 1e3:.2f}",
+                     f"{stage.capacitance * 1e15:.0f}", f"{stage.resistance / 1e3:.1f}",
+                     f"{stage.leak_time * 1e9:.2f}", f"{stage.rate * 1e-9:.1f}", f"{result.charge * 1e15:.2f}",
+                     f"{result.charge * result.passives.load * 1e12:.3f}", f"{held * 1e3:.2f}",
+                     "met" if held >= PULSE_TARGET else "missed"])
+    lines += list_table(["Corner", "A_f", "Transconductance from MID (mS)", "C between outputs (fF)",
+                         "R between outputs (kohm)", "Leak R C (ns)", "Rate (1/ns)", "Q (fC)", "R_L Q (mV ns)",
+                         "Held pulse (mV)", f"{PULSE_TARGET * 1e3:g} mV target"], rows)
+    missed = [result.corner.name for result in results if result.pulse_hold < PULSE_TARGET]
+    lines += [
+        "",
+        "The target is missed at " + ", ".join(missed) + "." if missed else "The target is met at every corner.",
+        "",
+        "Chopping budget",
+        "~~~~~~~~~~~~~~~",
+        "",
+        "A reading integrates window 1 straight and window 2 crossed, so that every term that does not "
+        "follow the echo cancels on C_h. The table gives what remains for a stage 2 input offset of "
+        f"{STAGE2_OFFSET * 1e3:g} mV, windows that differ by {WINDOW_MATCH * 1e12:g} ps, a "
+        f"{INJECTION_MISMATCH * 100:g} % difference between the charge that the straight and the crossed "
+        f"switches inject, and a {SLOW_STEP * 1e3:g} mV step at the stage 2 input after each template pulse "
+        f"that decays with the {TEMPLATE_BIAS_OHMS:g} ohm template bias resistors and the coupling "
+        "capacitors. The last two rows are not in the plan's budget. Window 1's value leaks while window 2 "
+        "integrates, and X, held at its common mode between the windows, takes part of it when window 2 "
+        "opens. Both leave a fraction of one window's offset on C_h.",
+        "",
+    ]
+    budgets = {result.corner.name: chopping_budget(result) for result in results}
+    names = list(next(iter(budgets.values())))
+    rows = [[name] + [f"{budgets[result.corner.name][name] * 1e3:.3f}" for result in results] for name in names]
+    rows.append(["Held pulse, one window"] + [f"{result.pulse_hold * 1e3:.3f}" for result in results])
+    lines += list_table(["Term (mV at the output)"] + [label(result.corner) for result in results], rows)
+    lines.append("")
+    return lines
 
 
 def transit_section(results, limit):

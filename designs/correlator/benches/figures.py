@@ -28,8 +28,8 @@ FILES = {
 }
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file, keyed by the names in its header."""
+def table_lines(path):
+    """The fields of every non-empty line of a text table; a missing or empty file fails."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -37,6 +37,12 @@ def read_wrdata(path):
         raise measure.MeasureError(f"cannot read {path}: {error.strerror}") from None
     if not lines:
         raise measure.MeasureError(f"{path} is empty")
+    return lines
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file, keyed by the names in its header."""
+    lines = table_lines(path)
     names = lines[0]
     if len(set(names)) != len(names):
         raise measure.MeasureError(f"{path}: the header repeats a name")
@@ -166,21 +172,39 @@ def stress(tables, circuit):
     return {"vce_max_v": float(measure.worst(collector)), "lv_vmax_v": float(measure.worst(oxide))}
 
 
-FIGURES = {"gain": gain, "iso": isolation, "two_tone": two_tone}
+def reading_figures():
+    # readings imports this module, so it is imported here
+    from designs.correlator import sizing
+    from designs.correlator.benches import readings
+    side = sizing.HOLD_SIDE_CAPACITANCE
+    return readings, {"hold": readings.hold, "carry": readings.carry, "pulse": readings.pulse,
+                      "current": readings.current, "stress": lambda tables: {},
+                      "psrr": lambda tables: readings.psrr(tables, side)}
 
 
 def figures(bench, folder, circuit):
-    if bench not in FIGURES:
-        raise measure.MeasureError(f"unknown bench {bench!r}; expected one of {', '.join(FIGURES)}")
-    tables = {name: read_wrdata(os.path.join(folder, name)) for name in FILES[bench]}
-    found = FIGURES[bench](tables)
+    readings, reading_benches = reading_figures()
+    benches = {"gain": gain, "iso": isolation, "two_tone": two_tone, **reading_benches}
+    files = {**FILES, **readings.FILES, "stress": ["stress.txt"]}
+    if bench not in benches:
+        raise measure.MeasureError(f"unknown bench {bench!r}; expected one of {', '.join(benches)}")
+
+    # The AC file has no time axis, and the transient readers reject it
+    if bench == "psrr":
+        found = benches[bench]({"psrr_ac.txt": readings.read_ac(os.path.join(folder, "psrr_ac.txt"))})
+        window = benches[bench]({"psrr_ac.txt": readings.read_ac(os.path.join(folder, "psrr_window.txt"))})
+        found.update({"psrr_window_db": window["psrr_db"], "ripple_window_ua": window["ripple_current_ua"],
+                      "error_window_mv_per_v": window["error_mv_per_v"]})
+        return found
+    tables = {name: read_wrdata(os.path.join(folder, name)) for name in files[bench]}
+    found = benches[bench](tables)
     found.update(stress(tables.values(), circuit))
     return found
 
 
 def main():
     if len(sys.argv) != 2:
-        raise SystemExit("usage: figures.py gain|iso|two_tone")
+        raise SystemExit("usage: figures.py gain|iso|two_tone|pulse|hold|carry|current|stress|psrr")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR must be set")

@@ -1,0 +1,252 @@
+"""Correlator reading figures"""
+
+import math
+
+import numpy as np
+import pytest
+
+from designs.correlator.benches import figures, readings, sequence
+from gusset import measure
+
+HELD = 20e-3
+HOLD = sequence.HOLD_LENGTH
+FIRST = sequence.READING_START
+SECOND = FIRST + sequence.length()
+CLOSE = sequence.close(SECOND)
+END = CLOSE + HOLD
+RESIDUE = END + sequence.RESIDUE_DELAY
+STOP = END + sequence.DUMP_LENGTH + 0.2e-9
+
+
+# Synthetic runs
+def time_grid(stop):
+    """Uneven steps between 0.2 and 0.5 ps, like a transient with a 0.5 ps ceiling."""
+    steps = np.random.default_rng(3).uniform(0.2e-12, 0.5e-12, int(stop / 0.35e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time * stop / time[-1]
+
+
+def write_columns(path, time, columns):
+    header = " ".join(["time", *columns])
+    np.savetxt(path, np.column_stack([time, *columns.values()]), fmt="%.12e", header=header, comments="")
+    return figures.read_wrdata(path)
+
+
+def gate(time, rise, fall):
+    """A 0/1.2 V pulse whose edges begin at rise and fall."""
+    return 1.2 * (np.clip((time - rise) / sequence.EDGE, 0, 1) - np.clip((time - fall) / sequence.EDGE, 0, 1))
+
+
+def reading(start, held, before=0.0, left=0.0):
+    """Output knots of one reading: DUMP takes before to left, then each pulse adds half of held."""
+    first, second = (pulse + sequence.PULSE_LENGTH for pulse in sequence.pulses(start))
+    return [(start, before), (start + sequence.DUMP_LENGTH, left), (first - sequence.PULSE_LENGTH, left),
+            (first, left + held / 2), (second - sequence.PULSE_LENGTH, left + held / 2), (second, left + held)]
+
+
+def write_readings(path, starts, knots, stop, drop=None):
+    """Readings at starts with DUMP once more after the last hold, the output following knots."""
+    time = time_grid(stop)
+    dumps = [*starts, starts[-1] + sequence.length()]
+    windows = [sequence.windows(start) for start in starts]
+    points = np.array(knots)
+    output = np.interp(time, points[:, 0], points[:, 1])
+    columns = {
+        "v(int)": sum(gate(time, *window) for pair in windows for window in pair),
+        "v(dump)": sum(gate(time, start, start + sequence.DUMP_LENGTH) for start in dumps),
+        "v(pol)": sum(gate(time, first[1] + 0.5e-9, second[1] + 0.5e-9) for first, second in windows),
+        "v(outp)": 0.8 + output / 2,
+        "v(outn)": 0.8 - output / 2,
+    }
+    columns.pop(drop, None)
+    return write_columns(path, time, columns)
+
+
+def hold_run(path, first, second, hold=None, left=0.0, residue=0.0, stop=STOP, drop=None):
+    """Reading A holding first, then reading B holding second and following hold (offset, value)."""
+    hold = hold or [(HOLD, left + second)]
+    knots = reading(FIRST, first) + reading(SECOND, second, before=first, left=left)
+    knots += [(CLOSE + offset, value) for offset, value in hold] + [(RESIDUE, residue), (STOP, 0.0)]
+    return write_readings(path, [FIRST, SECOND], knots, stop, drop)
+
+
+def hold_figures(folder, second=HELD, fresh=HELD, **options):
+    return readings.hold({"hold_run.txt": hold_run(folder / "hold_run.txt", -3 * HELD, second, **options),
+                          "hold_fresh.txt": hold_run(folder / "hold_fresh.txt", 0.0, fresh)})
+
+
+def single(path, held):
+    knots = reading(FIRST, held) + [(sequence.close(FIRST) + 0.3e-9, held)]
+    return write_readings(path, [FIRST], knots, sequence.close(FIRST) + 0.3e-9)
+
+
+# Hold
+@pytest.mark.parametrize("ratio", [0.905, 0.895])
+def test_hold_ratio_near_limit(tmp_path, ratio):
+    found = hold_figures(tmp_path, hold=[(HOLD, ratio * HELD)])
+    assert found["hold_ratio"] == pytest.approx(ratio, abs=1e-3)
+    assert (found["hold_ratio"] >= 0.9) == (ratio > 0.9)
+    assert found["held_mv"] == pytest.approx(HELD * 1e3, rel=1e-6)
+    assert found["hold_min_mv"] == pytest.approx(ratio * HELD * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("hold, lowest", [
+    ([(0.4 * HOLD, 0.85 * HELD), (HOLD, 0.95 * HELD)], 0.85),
+    ([(0.5 * HOLD, 1.02 * HELD), (HOLD, 0.87 * HELD)], 0.87),
+], ids=["middle", "end"])
+def test_hold_finds_smallest(tmp_path, hold, lowest):
+    assert hold_figures(tmp_path, hold=hold)["hold_ratio"] == pytest.approx(lowest, abs=1e-3)
+
+
+def test_hold_inverted_fails(tmp_path):
+    # DR21: a held -5 mV that droops to -2 mV once read 1.0
+    found = hold_figures(tmp_path, second=-5e-3, fresh=-5e-3, hold=[(HOLD, -2e-3)])
+    assert found["hold_ratio"] == readings.BROKEN_RATIO
+    assert found["dump_residue_pct"] == readings.BROKEN_PERCENT
+
+
+def test_hold_reference_from_fresh_run(tmp_path):
+    # Reading A leaves -3 HELD behind, so reading B holds -2 HELD
+    found = hold_figures(tmp_path, left=-3 * HELD)
+    assert found["held_mv"] == pytest.approx(HELD * 1e3, rel=1e-6)
+    assert found["hold_ratio"] == pytest.approx(-2, abs=1e-3)
+
+
+def test_dump_residue(tmp_path):
+    found = hold_figures(tmp_path, residue=0.03 * HELD)
+    assert found["dump_residue_pct"] == pytest.approx(3, abs=0.02)
+
+
+def test_hold_short_run(tmp_path):
+    with pytest.raises(measure.MeasureError, match="stops"):
+        hold_figures(tmp_path, stop=RESIDUE - 0.1e-9)
+
+
+def test_hold_missing_column(tmp_path):
+    with pytest.raises(measure.MeasureError, match=r"hold_run.txt has no column v\(outn\)"):
+        hold_figures(tmp_path, drop="v(outn)")
+
+
+# Carry-over
+@pytest.mark.parametrize("after, exceeds", [(1.105, True), (0.895, True), (1.095, False)],
+                         ids=["high", "low", "inside"])
+def test_carry_over(tmp_path, after, exceeds):
+    knots = reading(FIRST, 10 * HELD) + reading(SECOND, after * HELD, before=10 * HELD)
+    stop = CLOSE + 0.3e-9
+    run = write_readings(tmp_path / "carry_run.txt", [FIRST, SECOND], knots + [(stop, after * HELD)], stop)
+    found = readings.carry({"carry_run.txt": run, "carry_fresh.txt": single(tmp_path / "carry_fresh.txt", HELD)})
+    assert found["carry_over_pct"] == pytest.approx(abs(after - 1) * 100, abs=1e-3)
+    assert (found["carry_over_pct"] > 10) == exceeds
+    assert found["carry_after_mv"] == pytest.approx(after * HELD * 1e3, rel=1e-6)
+
+
+def test_carry_too_few_edges(tmp_path):
+    tables = {"carry_run.txt": single(tmp_path / "carry_run.txt", HELD),
+              "carry_fresh.txt": single(tmp_path / "carry_fresh.txt", HELD)}
+    with pytest.raises(measure.MeasureError, match="carry_run.txt: INT falls 2 of the 4 times"):
+        readings.carry(tables)
+
+
+# Pulse over self
+@pytest.mark.parametrize("pulse, alone, expected", [
+    (40e-3, 1e-3, 20 * math.log10(40)),
+    (20e-3, 5e-3, 20 * math.log10(4)),
+    (1e-3, -3e-3, 20 * math.log10(1 / 3)),
+    (-20e-3, 1e-3, -120.0),
+], ids=["passes", "large_self", "self_above_pulse", "inverted"])
+def test_pulse_over_self(tmp_path, pulse, alone, expected):
+    found = readings.pulse({"pulse_run.txt": single(tmp_path / "pulse_run.txt", pulse),
+                            "pulse_self.txt": single(tmp_path / "pulse_self.txt", alone)})
+    assert found["pulse_over_self_db"] == pytest.approx(expected, abs=1e-4)
+    assert found["window_over_self_db"] == pytest.approx(expected, abs=1e-4)
+    assert (found["pulse_over_self_db"] >= 20) == (expected >= 20)
+    assert found["window_pulse_mv"] == pytest.approx(pulse / 2 * 1e3, rel=1e-6)
+    assert found["self_mv"] == pytest.approx(alone * 1e3, rel=1e-6)
+
+
+# PSRR
+def ac_table(folder, frequency, real, imaginary):
+    (folder / "psrr_ac.txt").write_text(f"frequency ix_re ix_im\n{frequency!r} {real!r} {imaginary!r}\n")
+    return {"psrr_ac.txt": readings.read_ac(folder / "psrr_ac.txt")}
+
+
+def test_psrr_closed_form(tmp_path):
+    side = 150e-15
+    found = readings.psrr(ac_table(tmp_path, 100.4e6, 3e-6, -4e-6), side)
+
+    # Integrate both windows by quadrature, window 2 with the opposite sign
+    phasors = []
+    for opening, closing in sequence.windows():
+        time = np.linspace(opening, closing, 200001)
+        phasors.append(np.trapezoid(np.exp(2j * np.pi * 100.4e6 * time), time))
+    error = 2 / side * 5e-6 * abs(phasors[0] - phasors[1])
+    assert found["error_mv_per_v"] == pytest.approx(error * 1e3, rel=1e-6)
+    assert found["psrr_db"] == pytest.approx(-20 * math.log10(error), rel=1e-6)
+    assert found["ripple_current_ua"] == pytest.approx(5, rel=1e-12)
+
+
+def test_psrr_zero_current(tmp_path):
+    assert readings.psrr(ac_table(tmp_path, 100e6, 0.0, 0.0), 150e-15)["psrr_db"] == pytest.approx(300)
+
+
+def test_psrr_wrong_frequency(tmp_path):
+    with pytest.raises(measure.MeasureError, match="Hz"):
+        readings.psrr(ac_table(tmp_path, 102e6, 3e-6, 0.0), 150e-15)
+
+
+def test_psrr_transient(tmp_path):
+    reference = single(tmp_path / "reference.txt", HELD)
+    runs = [single(tmp_path / f"ripple_{index}.txt", HELD + error)
+            for index, error in enumerate([0.1e-3, -0.3e-3, 0.2e-3])]
+    assert readings.psrr_transient(runs, reference, 0.1) == pytest.approx(20 * math.log10(0.1 / 0.3e-3), abs=1e-4)
+
+
+# Supply current
+@pytest.mark.parametrize("start, settled, expected", [(7e-3, 3e-3, 7.0), (2e-3, 6e-3, 5.5)],
+                         ids=["operating_point", "average"])
+def test_current_picks_larger(tmp_path, start, settled, expected):
+    time = time_grid(4e-9)
+    supply = np.interp(time, [0, 1e-9, 4e-9], [start, settled, settled])
+    found = readings.current({"current.txt": write_columns(tmp_path / "current.txt", time, {"i(vdd)": -supply})})
+    assert found["idd_op_ma"] == pytest.approx(start * 1e3)
+    assert found["idd_avg_ma"] == pytest.approx((start + settled) / 8 * 1e3 + settled * 0.75e3, rel=1e-4)
+    assert found["idd_ma"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_current_missing_column(tmp_path):
+    time = time_grid(1e-9)
+    tables = {"current.txt": write_columns(tmp_path / "current.txt", time, {"i(vibias)": -np.ones_like(time)})}
+    with pytest.raises(measure.MeasureError, match=r"i\(vdd\)"):
+        readings.current(tables)
+
+
+# Input failures
+@pytest.mark.parametrize("bench", list(readings.FILES))
+def test_missing_file(bench):
+    run = {"psrr": lambda tables: readings.psrr(tables, 150e-15)}.get(bench, getattr(readings, bench))
+    with pytest.raises(measure.MeasureError, match=readings.FILES[bench][0]):
+        run({})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "frequency ix_re ix_im\n",
+    "frequency ix_re ix_im\n1e8 abc 0.0\n",
+    "frequency ix_re ix_im\n1e8 nan 0.0\n",
+    "frequency ix_re ix_im\n1e8 1e-6\n",
+    "frequency ix_re ix_im\n1e8 1e-6 0.0\n1e8 1e-6 0.0\n",
+    "frequency ix_re\n1e8 1e-6\n",
+    "frequency ix_re ix_im ix_abs\n1e8 1e-6 0.0 1e-6\n",
+    "frequency ix_re ix_re\n1e8 1e-6 0.0\n",
+], ids=["empty", "header_only", "garbled", "nan", "short_row", "two_rows", "missing_column", "extra_column",
+        "repeated_name"])
+def test_bad_ac_file(tmp_path, text):
+    (tmp_path / "psrr_ac.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        readings.read_ac(tmp_path / "psrr_ac.txt")
+
+
+def test_empty_run(tmp_path):
+    (tmp_path / "hold_run.txt").write_text("")
+    with pytest.raises(measure.MeasureError, match="empty"):
+        figures.read_wrdata(tmp_path / "hold_run.txt")
