@@ -21,7 +21,9 @@ netlists:
 signoff: layouts netlists
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "== signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
 pytest:
