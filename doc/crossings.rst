@@ -82,18 +82,18 @@ The reading benches ran at the same two crossings, beside the locked corners:
    * - tt
      - 12.67
      - 18.10
-     - 1.006
-     - 0.23
-     - 2.21
+     - 1.010
+     - 0.21
+     - 2.87
      - 4.43
      - 1.22
      - 1.260
    * - slow
      - 6.75
      - 9.79
-     - 0.984
-     - 2.22
-     - 3.63
+     - 0.993
+     - 2.10
+     - 6.91
      - 4.26
      - 1.13
      - 1.274
@@ -102,39 +102,39 @@ The reading benches ran at the same two crossings, beside the locked corners:
      - 27.17
      - 1.016
      - 0.01
-     - 2.43
+     - 3.02
      - 4.68
      - 1.29
      - 1.256
    * - fast_hot
      - 10.10
      - 14.27
-     - 1.007
+     - 1.009
      - 0.01
-     - 3.48
+     - 5.26
      - 4.67
      - 1.28
      - 1.275
    * - slow_cold (crossing)
      - 12.64
      - 17.54
-     - 0.954
-     - 4.46
-     - 5.50
+     - 0.967
+     - 4.18
+     - 5.09
      - 4.14
      - 1.31
-     - 1.256
+     - 1.255
    * - lowest_gain (crossing)
      - 6.65
      - 9.51
-     - 1.011
+     - 1.014
      - 0.02
-     - 2.78
+     - 4.61
      - 4.31
      - 1.08
      - 1.273
 
-Every reading row is met at both crossings on the schematic. hold_ratio is least at slow_cold (0.954), where the dump residue also comes closest to its stretch limit. The psrr bench reads 71.5 dB at slow_cold and 58.9 dB at lowest_gain without mismatch. Under mismatch it is missed at tt (Stage 2 page), and the crossings were not run with samples.
+Every reading row is met at both crossings on the schematic. hold_ratio is least at slow_cold (0.967), where the dump residue also comes closest to its stretch limit. The psrr bench reads 71.5 dB at slow_cold and 58.9 dB at lowest_gain without mismatch. Under mismatch it is missed at tt (Stage 2 page), and the crossings were not run with samples.
 
 Operating point at the crossings
 --------------------------------

@@ -194,4 +194,4 @@ Stage 2 changed the plan in three places, and the runs of step 3 found the cases
      - With 1 um hv pmos mirrors the mirror pole kept part of a 20 mVpp reading into the next one, so carry_over read 12.9 % at slow and 11.5 % at fast_hot (``signoff sim`` of the carry bench on that netlist), and the slow pole also took half of the nominal pulse.
      - Blocks carry_over
      - 0.5 um mirror devices.
-     - The carry_over row at the four corners.
+     - The carry_over row at the four corners (2.9 to 6.9 % in ``signoff run signoff/correlator.toml``).

@@ -3,7 +3,7 @@ Stage 2 and the reading
 
 Stage 2 turns the stage 1 output into a held voltage. The followers drive a degenerated npn13G2 pair through 2 pF coupling capacitors, so that the stage 1 offset never reaches it (DR22), and the pair's hv pmos mirrors source the two outputs X three to one against lv nmos sinks. A CMFB of two lv pmos pairs holds X at VREF. While INT is high the window switches join X to OUTP and OUTN, straight while POL is low and crossed while POL is high, and C_h (cap_cmim, about 0.1 pF) sits on each output. While INT is low the X reset switches hold X at VREF, and DUMP ties the outputs to VREF. The window gates are small CMOS gates supplied from INT, so that every gate of the switches stays inside the 1.2 V class. The reset switches are thick-oxide nmos whose gate a pull-up and two diodes take to about 1.7 V.
 
-A reading is DUMP for 1 ns, window 1 with POL low, 1 ns with INT low, window 2 with POL high, and the hold. Each window is 1.4 ns long. It opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends, and the 0.65 ns monopulse of tests/cases sits inside it. POL changes 0.2 ns after INT falls. The sequence is kept in designs/correlator/benches/sequence.py, and tests/test_decks.py holds every reading bench to it.
+A reading is DUMP for 1 ns, window 1 with POL low, 1 ns with INT low, window 2 with POL high, and the hold. Each window is 1.4 ns long. It opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends, and the 0.65 ns monopulse of tests/cases sits inside it. POL changes 0.2 ns after INT falls. Where another reading follows (the hold, carry and stress benches), a reading holds 0.5 ns before the next DUMP, and the last reading of a run holds the full 2.3 ns. The sequence is kept in designs/correlator/benches/sequence.py, and tests/test_decks.py holds every reading bench to it.
 
 Rows at the corners
 -------------------
@@ -20,22 +20,22 @@ These figures are from ``signoff run signoff/correlator.toml`` on the schematic.
      - fast_hot
      - Limit
    * - hold.hold_ratio
-     - 1.006
-     - 0.984
+     - 1.010
+     - 0.993
      - 1.016
-     - 1.007
+     - 1.009
      - at least 0.9
    * - hold.dump_residue_pct (stretch)
-     - 0.23
-     - 2.22
-     - 0.010
+     - 0.21
+     - 2.10
+     - 0.009
      - 0.006
      - at most 5 %
    * - carry.carry_over_pct
-     - 2.2
-     - 3.6
-     - 2.4
-     - 3.5
+     - 2.9
+     - 6.9
+     - 3.0
+     - 5.3
      - at most 10 %
    * - pulse.pulse_mv (chopped reading)
      - 18.1
@@ -98,7 +98,7 @@ The rows hold_mismatch and pulse_mismatch, and the locked psrr_100m, run 30 fixe
      - at least 20 dB
    * - hold_mismatch (hold.hold_ratio)
      - -1
-     - 1.08
+     - 1.05
      - 16
      - at least 0.9
    * - psrr_100m (psrr.psrr_db)
@@ -123,7 +123,7 @@ With both, the chopped reading keeps most of one window's offset, as the samples
 2. Cascoded pmos outputs, and a stage 2 tail four and eight times longer, did not raise psrr_db consistently in samples 3, 7, 9 and 10. The pulse bench was not run with them.
 3. Sinks that store their own gate voltage while INT is low (auto-zero) cut the template-alone window from 250 to 24 mV in sample 7 and from 261 to 85 mV in sample 9. The chopped residual still came to 7 and 36 mV, against a pulse of about 9 mV, because the template's own term needs a residual under 1 %.
 
-The 0.5 um mirrors that are now in the circuit doubled the held pulse and took carry_over from 12.9 % (``signoff sim`` of the carry bench with the 1 um mirrors) to 3.6 % at slow (DR27). Turning the kit's self-heating off (selft = 0) in a variant of the netlist before DR27, with seeds 3, 7, 9 and 12, changed the template-alone reading by under 2 %, so the thermal step that the plan's study named is not what limits this stage 2.
+The 0.5 um mirrors that are now in the circuit doubled the held pulse and took carry_over at slow from 12.9 % (``signoff sim`` of the carry bench with the 1 um mirrors) to 3.6 %, and to 6.9 % once a reading that another follows holds only 0.5 ns (DR27). Turning the kit's self-heating off (selft = 0) in a variant of the netlist before DR27, with seeds 3, 7, 9 and 12, changed the template-alone reading by under 2 %, so the thermal step that the plan's study named is not what limits this stage 2.
 
 A hold capacitor for each window, joined crossed after window 2, would cancel the leak and the sharing exactly, because both windows would then start from the same state. It changes what the held value just before INT falls means, which the hold row reads, so it needs a review of the plan first (DR24).
 
@@ -135,4 +135,4 @@ The psrr bench runs an AC analysis at the operating point with INT, DUMP and POL
 Runs and time
 -------------
 
-A whole ``signoff run signoff/correlator.toml -j 7`` took 14 min 54 s here, with 99 minutes of processor time. The two mismatch rows take about 60 % of it: 30 samples of the hold deck (20.2 ns each) and of the pulse deck (10.2 ns each). The fresh runs of the hold and carry benches are reading B alone from the operating point, which took a third off the hold deck. On the 2 cores of CI the run comes close to its 60 minutes, and the closing note of this step gives the time that CI took.
+A whole ``signoff run signoff/correlator.toml -j 8`` took 13 min 54 s here, with 103 minutes of processor time. The two mismatch rows take about 64 % of its points: 30 samples of the hold deck (18.4 ns each) and of the pulse deck (10.2 ns each). The fresh runs of the hold and carry benches are reading B alone from the operating point, and a reading that another follows holds 0.5 ns, which took 40 % off the hold deck. The Simulation rate page gives the budget and the time of CI.

@@ -91,7 +91,7 @@ def test_window_two_inverts_the_echo_only():
 
 def test_hold_deck_dumps_again_after_the_hold():
     rises = edges(controls(decks.hold_deck())["dump"])[0::2]
-    close = sequence.close(sequence.READING_START + sequence.length())
+    close = sequence.close(sequence.READING_START + sequence.close() + sequence.FOLLOWED_HOLD)
     assert rises[-1] == pytest.approx(close + sequence.HOLD_LENGTH, abs=1e-12)
 
 

@@ -57,7 +57,7 @@ def run(case, entry, title, netlist, control, libraries=tuple(sizing.LIBRARIES))
 
 def hold_netlist():
     first = sequence.READING_START
-    second = first + sequence.length()
+    second = first + sequence.close() + sequence.FOLLOWED_HOLD
     tail_dump = sequence.close(second) + sequence.HOLD_LENGTH
     parameters = (f".param resistance={RESISTANCE:g} capacitance={CAPACITANCE:g} charge={CHARGE:g} "
                   f"second={second:.6e} reading_a=-1 reading_b=1")

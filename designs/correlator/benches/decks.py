@@ -142,7 +142,7 @@ def pulse_deck():
 
 def hold_deck():
     first = sequence.READING_START
-    second = first + sequence.length()
+    second = first + sequence.close() + sequence.FOLLOWED_HOLD
     tail_dump = sequence.close(second) + sequence.HOLD_LENGTH
     runs = [("hold_run.txt", {"rf0": -1, "t0": 1, "rf1": 1, "t1": 1}),
             ("hold_fresh.txt", {"rf0": 1, "t0": 1}, sequence.close(first) + STOP_MARGIN)]
@@ -155,7 +155,7 @@ def hold_deck():
 
 def carry_deck():
     first = sequence.READING_START
-    second = first + sequence.length()
+    second = first + sequence.close() + sequence.FOLLOWED_HOLD
     runs = [("carry_run.txt", {"rf0": 10, "t0": 1, "rf1": 1, "t1": 1}),
             ("carry_fresh.txt", {"rf0": 1, "t0": 1}, sequence.close(first) + STOP_MARGIN)]
     about = ["* Reading A at 20 mVpp, then reading B at 2 mVpp; then reading B alone from the operating point."]
@@ -172,7 +172,8 @@ def current_deck():
 
 def stress_deck():
     burst = (sequence.READING_START, sequence.READING_START + STRESS_LENGTH)
-    starts = [burst[1] + sequence.DUMP_TO_WINDOW + index * sequence.length() for index in range(3)]
+    pitch = sequence.close() + sequence.FOLLOWED_HOLD
+    starts = [burst[1] + sequence.DUMP_TO_WINDOW + index * pitch for index in range(3)]
     periods = f"2*pi*{STRESS_FREQUENCY:g}*(time-{nanoseconds(burst[0])})"
     window = f"time >= {nanoseconds(burst[0])} && time <= {nanoseconds(burst[1])}"
     extra = ["* 25 GHz sines for the burst, in phase",

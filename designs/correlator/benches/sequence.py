@@ -12,6 +12,7 @@ WINDOW_LENGTH = WINDOW_LEAD + PULSE_LENGTH + WINDOW_TRAIL
 WINDOW_GAP = 1.0e-9
 POLARITY_DELAY = 0.2e-9              # POL moves this long after INT falls
 HOLD_LENGTH = 2.3e-9
+FOLLOWED_HOLD = 0.5e-9               # hold of a reading that another reading follows
 RESIDUE_DELAY = 0.5e-9               # dump residue is read this long after DUMP rises again
 READING_START = 0.1e-9               # first reading of a run, after the operating point
 

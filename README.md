@@ -79,7 +79,7 @@ Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the st
 | IBIAS | input | 50 uA into the pin |
 | VDD, VSS | supply | 2.5 V +-5 %; VSS is also the substrate |
 
-A reading is DUMP for 1 ns, window 1 (INT high, POL low), 1 ns with INT low, window 2 (INT high, POL high) and the hold. Each window is 1.4 ns, opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends. The numbers live in `designs/correlator/benches/sequence.py`, and `designs/correlator/benches/decks.py` writes the reading benches from them. `designs/correlator/monopulse.py` writes the 22-29 GHz monopulse into tests/cases/.
+A reading is DUMP for 1 ns, window 1 (INT high, POL low), 1 ns with INT low, window 2 (INT high, POL high) and the hold. Each window is 1.4 ns, opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends. A reading that another follows holds 0.5 ns before the next DUMP. The numbers live in `designs/correlator/benches/sequence.py`, and `designs/correlator/benches/decks.py` writes the reading benches from them. `designs/correlator/monopulse.py` writes the 22-29 GHz monopulse into tests/cases/.
 
 The benches in `designs/correlator/benches/` drive every input from 50 ohm a side, load each output with 50 fF and start from the operating point with INT, DUMP and POL low. Each deck writes its waveforms with `wrdata`, and `figures.py` turns them into the printed figures.
 
