@@ -76,7 +76,7 @@ These figures are from ``signoff run signoff/correlator.toml`` on the schematic.
 
 On the schematic the circuit is exactly symmetric, so the template alone leaves nothing on C_h and pulse_over_self reads 140 to 149 dB at the corners. That row and the chopping mean something only under mismatch.
 
-The held pulse of one window is held against the relation V_hold = (g_m2 / C_h) A_f R_L Q on the Sizing page, which predicts 15.6 mV at tt against the bench's 12.7 mV. tests/test_sizing.py requires the bench between 0.65 and 1.1 times the relation.
+The held pulse of one window is held against the relation V_hold = (g_m2 / C_h) A_f R_L Q on the Sizing page (``make sizing``), which predicts 15.6 mV at tt against the 12.7 mV of the pulse bench in the run above. tests/test_sizing.py requires the bench between 0.65 and 1.1 times the relation.
 
 Mismatch
 --------

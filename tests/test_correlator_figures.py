@@ -280,3 +280,14 @@ def test_script_missing_file(tmp_path):
     assert result.returncode != 0
     assert "two_tone_25g.txt" in result.stderr
     assert result.stdout == ""
+
+
+def test_psrr_needs_both_ac_files(tmp_path):
+    (tmp_path / "psrr_ac.txt").write_text("frequency ix_re ix_im\n1e8 1e-6 0.0\n")
+    with pytest.raises(measure.MeasureError):
+        figures.figures("psrr", str(tmp_path), correlator())
+
+    # with the window-open file as well, both figures print
+    (tmp_path / "psrr_window.txt").write_text("frequency ix_re ix_im\n1e8 2e-6 0.0\n")
+    found = figures.figures("psrr", str(tmp_path), correlator())
+    assert found["psrr_db"] == pytest.approx(found["psrr_window_db"] + 20 * math.log10(2), abs=1e-9)

@@ -83,7 +83,7 @@ def test_hold_ratio_matches_rc():
     found = readings.hold(tables)
 
     hand = math.exp(-HOLD_INTERVAL / (RESISTANCE * CAPACITANCE))
-    print(f"hold: ratio {found['hold_ratio']:.4f} measured, {hand:.4f} by hand "
+    print(f"hold: ratio {found['hold_ratio']:.4f} measured, {hand:.4f} from exp(-2.3 ns / RC) "
           f"(held {found['held_mv']:.2f} mV, residue {found['dump_residue_pct']:.3f} %)")
     assert found["hold_ratio"] == pytest.approx(hand, rel=HOLD_TOLERANCE)
 

@@ -291,3 +291,37 @@ def test_missing_ngspice(monkeypatch):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(sizing.SizingError, match="ngspice"):
         sizing.kit()
+
+
+# Chopping budget
+class FakeStage:
+    def __init__(self, capacitance, resistance=20e3, transconductance=-2e-3):
+        self.capacitance, self.resistance, self.transconductance = capacitance, resistance, transconductance
+        self.follower_gain, self.reference = 0.95, 0.5
+
+    rate = sizing.Stage2.rate
+    leak_time = sizing.Stage2.leak_time
+
+
+class FakeResult:
+    def __init__(self, stage):
+        self.stage2 = stage
+
+
+def test_shared_fraction_either_side_of_the_hold_capacitance():
+    # just above the outputs' own capacitance X takes a sliver, below it nothing
+    above = FakeStage((sizing.HOLD_SIDE_CAPACITANCE + 2e-15) / 2)
+    below = FakeStage((sizing.HOLD_SIDE_CAPACITANCE - 2e-15) / 2)
+    assert sizing.shared_fraction(above) == pytest.approx(2e-15 / (sizing.HOLD_SIDE_CAPACITANCE + 2e-15))
+    assert sizing.shared_fraction(below) == 0.0
+
+
+def test_chopping_budget_follows_the_leak():
+    tight, leaky = FakeResult(FakeStage(100e-15, 200e3)), FakeResult(FakeStage(100e-15, 20e3))
+    first, second = sizing.chopping_budget(tight), sizing.chopping_budget(leaky)
+    name = "leak of window 1 during window 2"
+
+    # ten times the resistance leaves a tenth of the leak, and every term is positive
+    assert first[name] == pytest.approx(second[name] / 10, rel=1e-9)
+    assert all(value > 0 for value in first.values())
+    assert first["offset of one window, for scale"] == second["offset of one window, for scale"]

@@ -14,7 +14,6 @@ from designs.correlator.benches import figures, sequence  # noqa: E402
 from gusset import measure  # noqa: E402
 
 THRESHOLD = 0.6
-CLOSE_TOLERANCE = 1e-12
 PSRR_FREQUENCY = 100e6
 FREQUENCY_TOLERANCE = 0.01
 AC_COLUMNS = ("frequency", "ix_re", "ix_im")
