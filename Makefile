@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 
 CONFIGS := signoff/primitives.toml signoff/correlator.toml
 
-.PHONY: all layouts netlists signoff test pytest rate review-runs sizing crossings decks monopulse update-netlists clean
+.PHONY: all layouts netlists signoff test pytest ring-check rate review-runs sizing crossings decks monopulse update-netlists clean
 
 all: layouts netlists signoff
 
@@ -29,7 +29,11 @@ signoff: layouts netlists
 pytest:
 	$(PYTHON) -m pytest -q -rx
 
-test: pytest signoff
+# guard-ring continuity of every drawn cell; any gap fails
+ring-check: layouts
+	$(PYTHON) scripts/ring_check.py build/gds/*.gds
+
+test: pytest ring-check signoff
 
 rate: layouts netlists
 	signoff extract signoff/correlator.toml multiplier_core

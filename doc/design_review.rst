@@ -195,3 +195,38 @@ Stage 2 changed the plan in three places, and the runs of step 3 found the cases
      - Blocks carry_over
      - 0.5 um mirror devices.
      - The carry_over row at the four corners (2.9 to 6.9 % in ``signoff run signoff/correlator.toml``).
+
+Step 4 findings
+---------------
+
+The primitives of step 4 found the cases below, the first in the kit's DRC deck on the HBT pair, the others in the extracted ratio benches of ``signoff run signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR28
+     - A pair of eight units a device at 6 mA a device had Via1 and Via2 cuts 0.185 um wide (V1.a, V2.a). The 1.125 um strap put the via pad half a grid step off the grid, and each cut edge was snapped on its own. Arrays of more than 3 x 3 cuts also took the 0.22 um space where V1.b1 and Vn.b1 want 0.29 um.
+     - DRC
+     - Cuts are placed from the pad's own snapped edges at their rule size, pads keep their size off the grid, and arrays over 3 x 3 take the wider space.
+     - tests/test_draw.py, and the cell hbt_pair_x8 (6 mA a device) in ``signoff run signoff/primitives.toml``.
+   * - DR29
+     - Extraction adds about 38 ohm to each 400 ohm load of rppd_array (437.2 ohm at tt against 399.2 ohm on the schematic), most of it in the 9 ohm via cuts that 1 mA needs.
+     - Moves the stage 1 gain and levels
+     - Open. The correlator's layout must size the loads for their wiring, or join them in fewer via levels.
+     - Step 5, the correlator's layout and its extracted rows.
+   * - DR30
+     - Built from four 4u units with its wiring to Metal4, a hold capacitor reads 114.6 fF at tt after extraction against 98.6 fF on the schematic, and 6.3 fF couples its two groups.
+     - Moves the held pulse and the hold time constant
+     - Open. The hold capacitors of the correlator's layout must be sized with their wiring.
+     - Step 5, the correlator's layout and its extracted rows.
+   * - DR31
+     - In mirror_n_x9 the reference fingers sit at the ends of a 76 um row, and the curvature of the source rail's potential gives each output 0.13 % less current at fast.
+     - Within the mirror_ratio row (0.5 %)
+     - A 2 um rail in Metal1 and Metal2. A larger ratio or current needs a wider rail or the reference spread through the row.
+     - The mirror_ratio row in ``signoff run signoff/primitives.toml``.

@@ -1,6 +1,7 @@
 """Bench figures"""
 
 import math
+import os
 import re
 
 BOLTZMANN = 1.380649e-23
@@ -80,3 +81,29 @@ def weakest(values):
     if not values:
         raise MeasureError("no figures to pick the weakest from")
     return min(values)
+
+
+def ratio_error_pct(value, reference):
+    """|value / reference - 1| in percent, for two positive readings."""
+    if not value > 0 or not reference > 0:
+        raise MeasureError(f"readings {value:g} and {reference:g} must both be positive")
+    return abs(value / reference - 1) * 100
+
+
+def run_post(script, figures):
+    """Work out every figure from the bench's run.log in $SIGNOFF_DIR, then print them all."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit(f"{script}: SIGNOFF_DIR must be set")
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SystemExit(f"{script}: cannot read {path}: {error.strerror}") from None
+    try:
+        found = figures(text)
+    except MeasureError as error:
+        raise SystemExit(f"{script}: {error}") from None
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")

@@ -2,11 +2,11 @@
 
 import json
 import os
-import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
+
+from tools import klayout
 
 from gusset import device, tech
 
@@ -24,21 +24,6 @@ BAD = {
 }
 
 
-def klayout(tmp_path, script, **variables):
-    """Run a script in KLayout with the kit's PCells; a missing tool fails."""
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH, so the PCell checks cannot run")
-    root = os.environ.get("PDK_ROOT")
-    if not root or not os.path.isdir(os.path.join(root, "ihp-sg13g2")):
-        pytest.fail("PDK_ROOT is not set to a folder that holds ihp-sg13g2")
-    environment = dict(os.environ, KLAYOUT_PATH=os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout"))
-    command = ["klayout", "-zz", "-r", os.path.join(ROOT, script)]
-    for name, value in variables.items():
-        command += ["-rd", f"{name}={value}"]
-    result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True,
-                            timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result
 
 
 @pytest.fixture(scope="module")
@@ -94,7 +79,7 @@ def test_drawn_centroids(tmp_path):
     path = tmp_path / "centroids.json"
     klayout(tmp_path, "tests/klayout/centroids.py", out=path)
     drawn = json.loads(path.read_text())
-    assert set(drawn) == {"hbt_quad", "hbt_quad_x4", "hbt_pair", "hbt_pair_x2"}
+    assert set(drawn) == {"hbt_quad", "hbt_quad_x4", "hbt_pair", "hbt_pair_x2", "hbt_pair_x8"}
     for name, row in drawn.items():
         assert row["order"][0] == row["order"][-1] == "X", name
         assert len(row["centroids"]) in (2, 4), name

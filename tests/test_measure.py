@@ -119,3 +119,36 @@ def test_number():
     for garbled in ("abc", "nan", "inf", ""):
         with pytest.raises(measure.MeasureError):
             measure.number(garbled, "gm")
+
+
+# Ratio errors and the post-script frame
+def test_ratio_error_either_order():
+    assert measure.ratio_error_pct(1.003, 1.0) == pytest.approx(0.3)
+    assert measure.ratio_error_pct(1.0, 1.003) == pytest.approx(0.2991, abs=1e-4)
+    assert measure.ratio_error_pct(3.0, 3.0) == 0
+
+
+@pytest.mark.parametrize("readings", [(0.0, 1.0), (1.0, 0.0), (-1.0, 1.0), (float("nan"), 1.0)])
+def test_ratio_error_needs_positive_readings(readings):
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_error_pct(*readings)
+
+
+def test_run_post_prints_every_figure(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("a = 2\nb = 4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.run_post("demo", lambda text: {"ratio": measure.parse_figures(text, ["a", "b"])["b"] / 2})
+    assert capsys.readouterr().out == "ratio = 2\n"
+
+
+@pytest.mark.parametrize("case", ["no_folder", "no_log", "garbled"])
+def test_run_post_fails_without_printing(tmp_path, monkeypatch, capsys, case):
+    if case == "no_folder":
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if case == "garbled":
+        (tmp_path / "run.log").write_text("a = two\n")
+    with pytest.raises(SystemExit):
+        measure.run_post("demo", lambda text: measure.parse_figures(text, ["a"]))
+    assert capsys.readouterr().out == ""

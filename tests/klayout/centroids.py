@@ -17,7 +17,7 @@ from gusset.primitives import hbt_row  # noqa: E402
 
 def main():
     result = {}
-    for name, make_spec in sorted(cells.SPECS.items()):
+    for name, make_spec in sorted(cells.HBT_SPECS.items()):
         layout = db.Layout()
         layout.technology_name = tech.TECHNOLOGY
         layout.dbu = tech.DBU

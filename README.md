@@ -1,15 +1,16 @@
 # gusset
 
-gusset is a Python library on klayout.db that lays out analog blocks on IHP SG13G2. It places the kit's SG13_dev PCells in matched patterns (common centroid and interdigitated, with dummies), draws substrate guard rings, and sizes every wire from the DC current of its net with the limits of the SG13G2 Process Specification, Section 2.15. Each design is described once, as a circuit in Python. The SPICE schematic is written from that description, and the layout generator reads the same description, so that LVS compares the drawn geometry with the intended netlist.
+gusset is a Python library on klayout.db that lays out analog blocks on IHP SG13G2. It places the kit's SG13_dev PCells in matched patterns (common centroid and interdigitated, with dummies), draws substrate and n-well guard rings and checks that each ring is closed, and sizes every wire from the DC current of its net with the limits of the SG13G2 Process Specification, Section 2.15. Each design is described once, as a circuit in Python. The SPICE schematic is written from that description, and the layout generator reads the same description, so that LVS compares the drawn geometry with the intended netlist.
 
-Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the HBT quad and pair primitives and the multiplier core (the quad over the pair) through DRC, LVS and extraction. Stage 1 of the correlator (input coupling, bias network, multiplier, loads, C_int and emitter followers) exists as a schematic, sized by `designs/correlator/sizing.py`, and its gain, isolation and two-tone rows are measured on that schematic at the four corners. Stage 2 and the correlator's layout are not built yet, and every row of its specification that is not met after extraction stands in `signoff/pending`.
+Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the primitives (the HBT quad and pair, current mirrors, rppd and cap_cmim arrays, and the guard rings) and the multiplier core (the quad over the pair) through DRC, LVS and extraction. The whole correlator (stage 1, and the windowed Gm-C hold of stage 2) exists as a schematic, sized by `designs/correlator/sizing.py`, and every row of its specification is measured on that schematic at the four corners. The correlator's layout is not built yet, and every row of its specification that is not met after extraction stands in `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
 | `make` | Builds every layout (into build/gds) and netlist (into build/netlists) from source, then runs `signoff run` on each configuration in signoff/ |
-| `make test` | Runs the pytest tests, then every signoff configuration |
+| `make test` | Runs the pytest tests, the ring check, then every signoff configuration |
+| `make ring-check` | Builds every layout and checks each guard ring in it for a closed loop, enclosed devices and contact spacing; any gap fails |
 | `make rate` | Extracts multiplier_core and times one 5 ns transient of it and of the stage 1 schematic, for the Simulation rate page in doc/ |
 | `make sizing` | Runs the sizing derivations with the kit's models at every corner and crossing and writes doc/sizing.rst |
 | `make crossings` | Runs every correlator bench on the schematic at the crossings of signoff/crossings.toml, outside CI, for the Crossings page in doc/ |
@@ -38,14 +39,14 @@ The project needs these tools on the machine. None of them is in the repository.
 
 | Path | Contents |
 | --- | --- |
-| gusset/ | The library: tech (layers, rules, current limits), device (PCells and their terminals), pattern, circuit, draw, views, measure, primitives/ |
-| designs/primitives/ | The primitive cells signed off on their own, and their pair and quad benches |
+| gusset/ | The library: tech (layers, rules, current limits), device (PCells and their terminals), pattern, circuit, draw, views, measure, rings (the guard-ring check), primitives/ |
+| designs/primitives/ | The primitive cells signed off on their own, and their benches (pair, quad, mirror, rppd, cmim) |
 | designs/correlator/ | The correlator's sizing, circuit description, layouts and benches (benches/, with the post script figures.py) |
 | netlists/ | Generated schematics, committed; `signoff` checks that they equal a fresh build |
 | signoff/ | Configurations, the locked limits (copies, never edited) and the pending list; crossings.toml holds the crossing corners that run outside CI |
-| scripts/ | The layout build (run inside KLayout), the netlist writer and the rate measurement |
+| scripts/ | The layout build (run inside KLayout), the netlist writer, the ring check and the rate measurement |
 | tests/ | pytest tests; cases/ holds inputs that the project writes, fixtures/ files taken from elsewhere, faults/ planted bugs |
-| doc/ | Design review table, sizing (generated), stage 2 results, crossings, simulation rate and review runs |
+| doc/ | Design review table, primitives, sizing (generated), stage 2 results, crossings, simulation rate and review runs |
 
 ## What extraction leaves out
 
@@ -59,8 +60,41 @@ The HBT cells (hbt_quad, hbt_pair and multiplier_core) are extracted with capaci
 | hbt_quad_x4 | The same order with four units a device | 0.5 mA a device |
 | hbt_pair | X Q5 Q6 Q6 Q5 Q5 Q6 Q6 Q5 X | Four units a device, 1 mA a device |
 | hbt_pair_x2 | X Q5 Q6 Q6 Q5 X | Two units a device, 1 mA a device |
+| hbt_pair_x8 | The pair order with eight units a device | 6 mA a device, the strap and via sizes of the heaviest pair |
+| mirror_n | X IN OUT OUT IN IN OUT OUT IN X | sg13_lv_nmos fingers 2u/1u, 1:1 at 50 uA |
+| mirror_n_x3 | X IN OUT OUT OUT OUT OUT OUT IN X | 2u/1u fingers, 1:3 |
+| mirror_n_x9 | IN at the ends, OUT1 and OUT2 alternating in pairs | 2u/1u fingers, 1:9:9, the stage 2 CMFB diode and its two sinks |
+| mirror_p | X IN OUT OUT IN IN OUT OUT IN X | sg13_hv_pmos fingers 5u/0.5u, 1:1 |
+| mirror_p_x3 | Common centroid of 6 and 18 fingers | sg13_hv_pmos 2.5u/0.5u, 1:3 at 150 uA, the stage 2 load (15u and 45u) |
+| mirror_p_x4 | Common centroid of 4 and 16 fingers | 5u/0.5u fingers, 1:4 |
+| rppd_array | X A B B A B A A B X | Four rppd segments 4u x 1.27u a resistor, 400 ohm, 1 mA, the stage 1 loads |
+| rppd_array_x6 | X A B A B B B A A A B A B X | Six segments 2u x 2u, 0.2 mA |
+| rppd_array_x8 | Eight segments a resistor, B the mirror image of A | Eight segments 0.5u x 2.16u, 10 kohm, 20 uA |
+| cmim_hold | A B A B over B A B A, ringed by dummies | Four cap_cmim units 4u x 4u a group, the hold capacitors C_h |
+| cmim_x2 | A B over B A, ringed by dummies | Two units 8u x 8u a group |
+| cmim_x8 | A 4 x 4 checkerboard, ringed by dummies | Eight units 3u x 3u a group |
 
 Every unit is an npn13G2 with Nx = 1, placed whole and in one orientation, since its layout must not be modified (SG13G2 Layout Rules, Section 6.1). Units sit 5.8 um apart, where the substrate tie rings that each PCell draws coincide with their neighbours' (npnG2.f lets these ties overlap). The kit's DRC deck alone accepts several bands of smaller pitch, down to 4.46 um, but below 5.8 um a neighbour's pSD and Activ lie inside the unit's TRANS area, where SG13G2 Layout Rules, Section 6.1, allows no shape but connecting metal. No rule of the deck catches that, so gusset holds the pitch at 5.8 um, and the row generator refuses any placement in which a unit puts a shape into a neighbour's TRANS area. Dummies (X) have collector, base and emitter on VSS. Collectors rise on Metal1 to Metal3 buses above the row, and bases (Metal1) and emitters (Metal2) fall to Metal3 buses below it. A VSS shield bus separates the base buses from the emitter buses, because a base bus next to an emitter bus couples the drive into the emitter node and unbalances the pair at 25 GHz. A substrate ring tied to VSS surrounds each row.
+
+A mirror is one row of single-finger units in a common-centroid order with a dummy at each end. Every gate is contacted on a GatPoly pad and strapped in Metal1, and the reference's drains join that strap, so IN is the reference's drain and every gate. Drains rise on Metal2 to Metal3 buses, and sources fall to a common rail below the row, which is 2 um wide in Metal1 and Metal2. The rail is wider than its current needs, because the curvature of its potential along the row is the one drop that the common-centroid order does not cancel. Dummies have gate, drain and source on the rail. An nmos mirror sits in a substrate ring tied to VSS, and a pmos mirror in an n-well ring tied to VDD, which is also its body. The three hv pmos mirrors are the cells in which the n-well ring generator is signed off.
+
+An rppd array holds two resistors of equal segment count, each segment an unbent rppd PCell, in an order where B is the mirror image of A about the array centre, so that both centroids sit at the centre. Strict alternation (A B A B) puts the two centroids one segment apart. Only A's joins are drawn, and B gets them turned half a turn about the centre, so both resistors have the same wiring and the same via count. A dummy segment at each end is tied to VSS at both ends, and a substrate ring surrounds the array.
+
+A cmim array lays its units in a checkerboard of groups A and B inside a ring of dummy units, whose plates are both tied to VSS. Each top plate comes down through TopVia1 to a Metal5 island and through Via4 to Metal4, and each bottom plate through Via4, so that every port (A, B, the common bottom plate COM, and VSS) is a Metal4 pin. The A and B lines cross over in the middle of each channel, so that both groups see the same wiring.
+
+Every generator returns the centroid of each matched group, and the tests hold it to the array centre within one database unit. Three rows of `signoff/primitives.toml` bound the systematic ratio error that the layout leaves after extraction (mirror, rppd and cmim, worst over every size at every corner). The Primitives page in doc/ gives their figures and the random ratio errors that set the limits.
+
+### Guard rings and their check
+
+A ring is four segments of Activ, each with one row of contacts and a Metal1 line along its centre: p+ (pSD) tied to VSS for a substrate ring, and an n+ tap in an NWell that also covers the hole, tied to VDD, for an n-well ring. Contacts are spread evenly along each side, never more than 0.5 um apart. `make ring-check` reads every built GDS and checks each cell of the project in it. It takes each connected piece of diffusion drawn in the cell itself as a ring and requires that:
+
+- the diffusion is one closed loop, a polygon with one hole;
+- the Metal1 over it is one closed loop too;
+- neighbouring contacts along the loop are no further apart than the ring's pitch;
+- every npn13G2 and nmos lies in the hole of a substrate ring, and every pmos in the hole of an n-well ring;
+- every ring encloses at least one device.
+
+Each failure is printed with the cell and the coordinates of the gap, and any failure ends the check with an error. A missing file, an unreadable GDS or a ring without the Activ, Metal1 or Cont layer is an error too. A cell with no ring and no transistor (a cmim array) has nothing to check and says so. The planted fault `tests/faults/ring_segment.patch` leaves out the right side of every ring, and the faults check of `signoff run signoff/primitives.toml` requires `make ring-check` to fail on it.
 
 ## Correlator
 
