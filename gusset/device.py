@@ -145,6 +145,14 @@ def check_traps(pcell, params):
                 raise DeviceError(f"rppd: segments {gap} um apart overlap or merge")
 
 
+def new_layout():
+    """An empty layout in the kit's technology and database unit."""
+    layout = db.Layout()
+    layout.technology_name = tech.TECHNOLOGY
+    layout.dbu = tech.DBU
+    return layout
+
+
 class Library:
     """The kit's device PCells, for one layout."""
 

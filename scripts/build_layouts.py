@@ -7,11 +7,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-import klayout.db as db  # noqa: E402
-
 from designs.correlator import layout as correlator_layout  # noqa: E402
 from designs.primitives import cells as primitive_cells  # noqa: E402
-from gusset import device, tech  # noqa: E402
+from gusset import device  # noqa: E402
 
 BUILDERS = dict(correlator_layout.LAYOUTS)
 BUILDERS.update({name: (lambda layout, library, name=name: primitive_cells.layout(layout, library, name))
@@ -19,9 +17,7 @@ BUILDERS.update({name: (lambda layout, library, name=name: primitive_cells.layou
 
 
 def build(name, folder):
-    layout = db.Layout()
-    layout.technology_name = tech.TECHNOLOGY
-    layout.dbu = tech.DBU
+    layout = device.new_layout()
     library = device.Library(layout)
     top = BUILDERS[name](layout, library)
     if top.name != name:

@@ -236,3 +236,36 @@ def test_script_fails_without_input(tmp_path):
     assert run_script().returncode == 1
     missing = run_script(str(tmp_path / "none.gds"))
     assert missing.returncode == 1 and "does not exist" in missing.stdout
+
+
+def test_nested_rings_both_pass():
+    layout, top, ring = ringed()
+    guard_ring.substrate_ring(top, db.DBox(-3, -3, 15, 9))
+    result = findings(top)
+    assert result.findings == [] and len(result.rings) == 2
+    assert all(report.devices == ["nmos"] for report in result.rings)
+
+
+def test_ring_that_is_not_a_rectangle_fails():
+    """An L-shaped loop is closed, but its contact spacing cannot be measured, which must not pass."""
+    layout = new_layout()
+    top = layout.create_cell("TOP")
+    outline = db.Region(db.Box(0, 0, 12000, 4000)) + db.Region(db.Box(0, 0, 4000, 10000))
+    outline.merge()
+    band = outline - outline.sized(-300)
+    metal_band = outline.sized(-20) - outline.sized(-280)
+    for name, region in (("Activ.drawing", band), ("pSD.drawing", band.sized(50)), ("Metal1.drawing", metal_band)):
+        top.shapes(layout.layer(*tech.layer(name))).insert(region)
+    add(top, "Cont.drawing", db.DBox(0.07, 0.07, 0.23, 0.23))
+    place_device(layout, top, "nmos", 1.0, 1.0)
+    result = findings(top)
+    assert len(result.rings) == 1
+    assert any("not a rectangle" in finding.message for finding in result.findings)
+
+
+def test_spacing_against_the_contact_count():
+    """The 12.3 um centre line of the long side holds int(12.3 / 0.35) + 1 = 36 contacts, 12.3 / 35 apart."""
+    layout, top, ring = ringed()
+    report = findings(top).rings[0]
+    assert report.largest_spacing == pytest.approx(12.3 / 35, abs=tech.rule("grid"))
+    assert report.contacts == 2 * 36 + 2 * (int(6.3 / 0.35) + 1 - 2)

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 
 import numpy as np
 import pytest
@@ -158,21 +159,50 @@ class FakeQuad:
     emitter_resistance = 0.0
 
 
+# signoff sim runs that pytest starts as soon as it has collected their tests
+RUNNING = {}
+
+
+def start_bench(bench):
+    """Start signoff sim of one bench at tt on the schematic, in a run folder of its own."""
+    if bench in RUNNING:
+        return
+    folder = os.path.join(ROOT, "build", "signoff", f"{PREFIX}{bench}")
+    os.makedirs(os.path.dirname(folder), exist_ok=True)
+    output = tempfile.TemporaryFile(mode="w+")
+    process = subprocess.Popen(["signoff", "sim", "signoff/correlator.toml", bench, "--corner", "tt", "--schematic",
+                                "--samples", "0", "--out", folder],
+                               cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, text=True)
+    print(f"signoff sim {bench} started")
+    RUNNING[bench] = (process, output)
+
+
+def stop_benches():
+    for process, output in RUNNING.values():
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        output.close()
+    RUNNING.clear()
+
+
 def bench_at_tt(bench, figure):
-    """One figure of a bench at tt on the schematic, from signoff sim in a folder of its own."""
-    result = subprocess.run(["signoff", "sim", "signoff/correlator.toml", bench, "--corner", "tt", "--schematic",
-                             "--samples", "0", "--out", f"build/signoff/{PREFIX}{bench}"],
-                            cwd=ROOT, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"signoff sim failed:\n{output}"
-    found = re.findall(rf"\b{figure}\s*=\s*([^,\s]+)", output)
-    assert len(found) == 1, f"signoff sim printed {figure} {len(found)} times:\n{output}"
+    """One figure of a bench at tt on the schematic, from its signoff sim run."""
+    start_bench(bench)
+    process, output = RUNNING[bench]
+    process.wait()
+    output.seek(0)
+    text = output.read()
+    assert process.returncode == 0, f"signoff sim failed:\n{text}"
+    found = re.findall(rf"\b{figure}\s*=\s*([^,\s]+)", text)
+    assert len(found) == 1, f"signoff sim printed {figure} {len(found)} times:\n{text}"
     value = float(found[0])
     assert math.isfinite(value)
     return value
 
 
 # Conversion gain
+@pytest.mark.bench("gain")
 def test_conversion_gain_against_the_bench():
     typical = derivation("tt")
     formula = sizing.decibels(typical.gain)
@@ -202,6 +232,7 @@ def test_pulse_charge_limits():
     assert sizing.pulse_charge(gm, FakeQuad(), template_scale=-sizing.TEMPLATE_PULSE) < 0
 
 
+@pytest.mark.bench("pulse")
 def test_pulse_hold_against_the_bench():
     typical = derivation("tt")
     formula = typical.pulse_hold * 1e3

@@ -8,19 +8,15 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-import klayout.db as db  # noqa: E402
-
 from designs.primitives import cells  # noqa: E402
-from gusset import device, tech  # noqa: E402
+from gusset import device  # noqa: E402
 from gusset.primitives import hbt_row  # noqa: E402
 
 
 def main():
     result = {}
     for name, make_spec in sorted(cells.HBT_SPECS.items()):
-        layout = db.Layout()
-        layout.technology_name = tech.TECHNOLOGY
-        layout.dbu = tech.DBU
+        layout = device.new_layout()
         drawn = hbt_row.draw(layout, device.Library(layout), make_spec())
         result[name] = {"centre": drawn.row_centre(), "centroids": drawn.centroids(),
                         "order": drawn.order}

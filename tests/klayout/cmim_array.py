@@ -8,8 +8,6 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-import klayout.db as db  # noqa: E402
-
 from gusset import device, tech  # noqa: E402
 from gusset.primitives import cmim_array  # noqa: E402
 
@@ -35,9 +33,7 @@ def labels(cell):
 
 
 def drawn(name, sizes):
-    layout = db.Layout()
-    layout.technology_name = tech.TECHNOLOGY
-    layout.dbu = tech.DBU
+    layout = device.new_layout()
     spec = cmim_array.spec(name, **sizes)
     result = cmim_array.draw(layout, device.Library(layout), spec)
     centre = result.centre()

@@ -8,9 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-import klayout.db as db  # noqa: E402
-
-from gusset import device, draw, tech  # noqa: E402
+from gusset import device, draw  # noqa: E402
 from gusset.primitives import mirror  # noqa: E402
 
 # unequal groups both ways round, and one odd group, beside the listed sizes
@@ -36,9 +34,7 @@ def main():
     cases.update(EXTRA)
     for name, sizes in sorted(cases.items()):
         print(f"drawing {name}")
-        layout = db.Layout()
-        layout.technology_name = tech.TECHNOLOGY
-        layout.dbu = tech.DBU
+        layout = device.new_layout()
         spec = mirror.spec(name, **sizes)
         made = mirror.draw(layout, device.Library(layout), spec)
         cell = made.cell

@@ -46,9 +46,7 @@ def main():
     result = {}
     for name, sizes in sorted(rppd_array.SIZES.items()):
         print(f"drawing {name}")
-        layout = db.Layout()
-        layout.technology_name = tech.TECHNOLOGY
-        layout.dbu = tech.DBU
+        layout = device.new_layout()
         spec = rppd_array.spec(name, **sizes)
         made = rppd_array.draw(layout, device.Library(layout), spec)
         cell = made.cell

@@ -10,7 +10,7 @@ sys.path.insert(0, ROOT)
 
 import klayout.db as db  # noqa: E402
 
-from gusset import device, tech  # noqa: E402
+from gusset import device  # noqa: E402
 
 PLACED = {
     "npn13G2": ("npn13G2", {"Nx": 1}),
@@ -41,9 +41,7 @@ def error(exception):
 
 
 def main():
-    layout = db.Layout()
-    layout.technology_name = tech.TECHNOLOGY
-    layout.dbu = tech.DBU
+    layout = device.new_layout()
     library = device.Library(layout)
     top = layout.create_cell("TOP")
     result = {"placed": {}, "bad": {}}

@@ -8,8 +8,6 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-import klayout.db as db  # noqa: E402
-
 from gusset import device, tech  # noqa: E402
 
 PITCHES = [tech.rule("hbt_pitch_x"), 5.79, 6.70, 4.46]
@@ -18,9 +16,7 @@ PITCHES = [tech.rule("hbt_pitch_x"), 5.79, 6.70, 4.46]
 def main():
     result = {}
     for pitch in PITCHES:
-        layout = db.Layout()
-        layout.technology_name = tech.TECHNOLOGY
-        layout.dbu = tech.DBU
+        layout = device.new_layout()
         library = device.Library(layout)
         top = layout.create_cell("row")
         for slot in range(3):
