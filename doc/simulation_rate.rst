@@ -49,3 +49,5 @@ Whole correlator
 With stage 2 the correlator has 620 circuit equations, and one run of ``python3 scripts/simulation_rate.py correlator`` on one core of this machine, while ``.ci/run`` held two others, gave 456 points per second, about half the stage 1 rate. The benches now cost 120 ns a corner (gain 30, iso 5, two-tone 5, pulse 10.2, hold 18.4, carry 15.6, current 7.3 and stress 28.2 ns) and 28.6 ns a mismatch sample (hold and pulse), so the locked corners and the 30 samples of the two mismatch rows come to about 1,340 ns, or 2.7 million points. The psrr bench is an AC analysis, and its 30 samples cost seconds. The mismatch samples are about 64 % of the points.
 
 A run of ``.ci/run`` on a fresh clone of commit dbea424, with an empty HOME, a copy of the shared folder beside the clone and ``taskset -c 0,1``, took 56 min 17 s: 9 s to install, 298 s of pytest, 19 s for signoff/primitives.toml and 3,046 s for signoff/correlator.toml. That run had the longer bench forms, with a full 2.3 ns hold after every reading, 82 ns more than the forms above. A reading that another follows now holds 0.5 ns, which makes the carry and hold benches stricter, not looser, because the next reading starts sooner. The closing note of step 3 gives the time of the final run. The noise bench of step 7 does not fit beside these benches in 60 minutes on 2 cores unless the rate rises, so it has to run outside CI, as the plan allows.
+
+With the primitives of step 4, ``signoff/primitives.toml`` holds 17 cells and three ratio benches, and ``make test`` also runs the ring check. pytest now starts the signoff sim runs of the gain and pulse benches that the sizing tests read as soon as it has collected them, so they run on the second core beside the other tests. A run of ``.ci/run`` on a fresh clone of commit bf270e9, under the same conditions, took 57 min 15 s: 10 s to install, 217 s of pytest, 51 s for signoff/primitives.toml and 3,150 s for signoff/correlator.toml. The same configuration took 2,711 s at commit fca21e4 and 2,979 s at commit 1e15d76, with no change to the correlator between them, so its time varies by about 15 % from run to run on this machine, and the margin under 60 minutes is about 3 minutes at its slowest.
