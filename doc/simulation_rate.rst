@@ -50,4 +50,6 @@ With stage 2 the correlator has 620 circuit equations, and one run of ``python3 
 
 A run of ``.ci/run`` on a fresh clone of commit dbea424, with an empty HOME, a copy of the shared folder beside the clone and ``taskset -c 0,1``, took 56 min 17 s: 9 s to install, 298 s of pytest, 19 s for signoff/primitives.toml and 3,046 s for signoff/correlator.toml. That run had the longer bench forms, with a full 2.3 ns hold after every reading, 82 ns more than the forms above. A reading that another follows now holds 0.5 ns, which makes the carry and hold benches stricter, not looser, because the next reading starts sooner. The closing note of step 3 gives the time of the final run. The noise bench of step 7 does not fit beside these benches in 60 minutes on 2 cores unless the rate rises, so it has to run outside CI, as the plan allows.
 
-With the primitives of step 4, ``signoff/primitives.toml`` holds 17 cells and three ratio benches, and ``make test`` also runs the ring check. pytest now starts the signoff sim runs of the gain and pulse benches that the sizing tests read as soon as it has collected them, so they run on the second core beside the other tests. A run of ``.ci/run`` on a fresh clone of commit bf270e9, under the same conditions, took 57 min 15 s: 10 s to install, 217 s of pytest, 51 s for signoff/primitives.toml and 3,150 s for signoff/correlator.toml. The same configuration took 2,711 s at commit fca21e4 and 2,979 s at commit 1e15d76, with no change to the correlator between them, so its time varies by about 15 % from run to run on this machine, and the margin under 60 minutes is about 3 minutes at its slowest.
+With the primitives of step 4, ``signoff/primitives.toml`` holds 17 cells and three ratio benches, and ``make test`` also runs the ring check. pytest now starts the signoff sim runs of the gain and pulse benches that the sizing tests read as soon as it has collected them, so they run on the second core beside the other tests. A run of ``.ci/run`` on a fresh clone of commit bf270e9, under the same conditions, took 57 min 15 s: 10 s to install, 217 s of pytest, 51 s for signoff/primitives.toml and 3,150 s for signoff/correlator.toml. A second run, on a fresh clone of commit 5f9d231, which differs from bf270e9 only in this page, took 59 min 15 s: 11 s to install, 221 s of pytest, 52 s for signoff/primitives.toml and 3,265 s for signoff/correlator.toml. With no change to the correlator, its configuration took 2,711 s at commit fca21e4, 2,979 s at commit 1e15d76, 3,150 s at bf270e9 and 3,265 s at 5f9d231, so its time varies by about 20 % from run to run on this machine, and the last run ended 45 s inside 60 minutes.
+
+Nothing more fits in CI until the correlator's benches cost less. The largest lever is the 0.5 ps maximum step of every transient. A 1 ps step would halve the points, but it must first be compared with 0.5 ps on every figure at every corner. The KLU solver is no lever: one run of the current bench at tt took 29.8 s with KLU and 30.2 s with the default sparse solver, because the time goes into the device models and not into the matrix.
