@@ -221,7 +221,7 @@ The primitives of step 4 found the cases below, the first in the kit's DRC deck 
      - Open. The correlator's layout must size the loads for their wiring, or join them in fewer via levels.
      - Step 5, the correlator's layout and its extracted rows.
    * - DR30
-     - Built from four 4u units with its wiring to Metal4, a hold capacitor reads 114.6 fF at tt after extraction against 98.6 fF on the schematic, and 6.3 fF couples its two groups.
+     - Built from four 4u units with its wiring to Metal4, a hold capacitor (cmim_hold) reads 114.6 fF at tt after extraction against 98.6 fF on the schematic, and its extracted netlist holds 6.3 fF between its two groups.
      - Moves the held pulse and the hold time constant
      - Open. The hold capacitors of the correlator's layout must be sized with their wiring.
      - Step 5, the correlator's layout and its extracted rows.

@@ -269,3 +269,28 @@ def test_spacing_against_the_contact_count():
     report = findings(top).rings[0]
     assert report.largest_spacing == pytest.approx(12.3 / 35, abs=tech.rule("grid"))
     assert report.contacts == 2 * 36 + 2 * (int(6.3 / 0.35) + 1 - 2)
+
+
+def test_gap_across_the_start_of_the_loop_fails():
+    """The spacing from the last contact back to the first, around the lower-left corner, counts too."""
+    layout, top, ring = ringed()
+    corner = db.DPoint(ring.side("left").center().x, ring.side("bottom").center().y)
+    drop_contacts(top, lambda box: box.center().distance(corner) > 0.6)
+    result = findings(top)
+    assert result.findings
+    assert all(finding.x < 1.0 and finding.y < 1.0 for finding in result.findings)
+    assert result.rings[0].largest_spacing > 1.0
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_largest_spacing_either_order(wide_first):
+    """Two thinned stretches of the top side, the wider one first or second along the loop."""
+    layout, top, ring = ringed()
+    top_side = ring.side("top").center().y
+    stretches = [(2.0, 3.5), (7.0, 7.8)] if wide_first else [(2.0, 2.8), (7.0, 8.5)]
+    drop_contacts(top, lambda box: not (abs(box.center().y - top_side) < 0.01
+                                        and any(left < box.center().x < right for left, right in stretches)))
+    result = findings(top)
+    widest = max(right - left for left, right in stretches)
+    assert widest < result.rings[0].largest_spacing < widest + 2 * guard_ring.RING_PITCH
+    assert len(result.findings) == 2

@@ -29,8 +29,3 @@ class Generated:
         xs = [point.x for point in points]
         ys = [point.y for point in points]
         return db.DPoint((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
-
-    def terminal(self, net):
-        if net not in self.pins:
-            raise GeneratorError(f"{self.cell.name} has no pin {net}; it has {', '.join(sorted(self.pins))}")
-        return self.pins[net]

@@ -31,10 +31,8 @@ class Segment:
 class Ring:
     inner: object     # DBox, the hole
     outer: object     # DBox, the Activ outline
-    metal: object     # DBox list of the Metal1 sides, in segment order
     net: str
     kind: str = "substrate"
-    pitch: float = RING_PITCH
     segments: list = field(default_factory=list)
 
     def side(self, name):
@@ -134,7 +132,7 @@ def _draw(cell, inner, net, kind):
         enclosure = tech.rule("NW.e")
         add(cell, "NWell.drawing", box(outer.left - enclosure, outer.bottom - enclosure,
                                        outer.right + enclosure, outer.top + enclosure))
-    return Ring(inner, outer, [segment.metal for segment in sides], net, kind, RING_PITCH, sides)
+    return Ring(inner, outer, net, kind, sides)
 
 
 def substrate_ring(cell, inner, net="VSS"):
