@@ -1,7 +1,14 @@
 # gusset build and sign-off
 
-PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(CURDIR)/$(VENV)/bin/python,python3)
 KLAYOUT ?= klayout
+
+# Put the venv first on PATH where there is one, because signoff runs the bench post scripts
+# as python3 and they need its numpy.
+ifneq ($(wildcard $(VENV)/bin/python),)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -33,7 +40,14 @@ pytest:
 ring-check: layouts
 	$(PYTHON) scripts/ring_check.py build/gds/*.gds
 
-test: pytest ring-check signoff
+# pytest last, because the sizing tests read the figures of the correlator's signoff run; each stage
+# prints its time
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory ring-check || exit 1; \
+		echo "== ring-check: $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory signoff
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest || exit 1; \
+		echo "== pytest: $$(( $$(date +%s) - start )) s"
 
 rate: layouts netlists
 	signoff extract signoff/correlator.toml multiplier_core
@@ -54,16 +68,35 @@ monopulse:
 	$(PYTHON) designs/correlator/monopulse.py
 
 # outside CI: every bench at the crossings of signoff/crossings.toml, one folder each
-CROSSINGS := slow_cold lowest_gain
-CROSSING_BENCHES := gain iso two_tone pulse hold carry current stress psrr
+CROSSINGS := slow_cold fast_hot_low lowest_gain passives_slow_mos_fast passives_fast_mos_slow
+CROSSING_BENCHES := gain iso two_tone pulse mismatch hold carry current stress psrr
 
+# tee hides the exit code of signoff from sh, so it is kept in a file beside the output
 crossings: netlists
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-		echo "== signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic"; \
-		signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 \
-			--out build/signoff/crossings.$$corner | tee build/crossings/$$corner.txt || exit 1; \
+		command="signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 -j 1 --out build/signoff/crossings.$$corner"; \
+		echo "== $$command"; \
+		start=$$(date +%s); \
+		{ $$command; echo $$? > build/crossings/$$corner.rc; } | tee build/crossings/$$corner.txt; \
+		[ "$$(cat build/crossings/$$corner.rc)" = 0 ] || exit 1; \
+		echo "== $$corner: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# outside CI: the pulse bench with the pin load 10 fF lighter and heavier, over 30 mismatch samples
+.PHONY: load-study
+load-study: netlists
+	signoff sim signoff/load_study.toml pulse_load --corner tt --schematic --samples 30 --out build/signoff/load_study
+
+# outside CI: every transient figure at a 0.5 ps and a 1 ps maximum step, into build/step_check
+.PHONY: step-check
+step-check:
+	$(PYTHON) scripts/step_check.py -j 2
+
+# outside CI: the psrr ripple current of each device group under mismatch, into build/psrr_attribution
+.PHONY: psrr-attribution
+psrr-attribution:
+	$(PYTHON) designs/correlator/study/psrr_attribution.py -j 2
 
 update-netlists: netlists
 	cp build/netlists/*.spice netlists/

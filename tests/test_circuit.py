@@ -77,7 +77,8 @@ def test_multiplier_core():
 
 def test_correlator_front_end():
     circuit = correlator()
-    assert circuit.ports == ["RFP", "RFN", "TP", "TN", "DUMP", "INT", "POL", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
+    assert circuit.ports == ["RFP", "RFN", "TP", "TN", "DUMP", "INT", "POL", "SHARE", "OUTP", "OUTN", "IBIAS", "VDD",
+                             "VSS"]
 
     # every device is a kit PCell, and the core is whole behind the coupling capacitors
     core = {instance.name: instance for instance in multiplier_core().instances}
@@ -90,7 +91,8 @@ def test_correlator_front_end():
 
     # thin oxide only where every terminal stays near ground: the tails, stage 2's low side and its switches
     thin = {instance.name for instance in circuit.instances if instance.pcell in ("nmos", "pmos")}
-    assert {"MTAIL", "MTDIODE", "MS2TAIL", "MSXP", "MSXN", "MDP", "MDN", "MWSP", "MWSN", "MWXP", "MWXN"} <= thin
+    assert {"MTAIL", "MTDIODE", "MS2TAIL", "MSXP", "MSXN", "MDOUTP", "MDOUTN", "MWSP", "MWSN", "MWXP",
+            "MWXN"} <= thin
     for sink in ("MSINKP", "MSINKN", "MLP", "MLN", "MOUTP", "MOUTN", "MRXP", "MRXN", "MINTB", "MPINTB"):
         assert circuit.device(sink)[0].pcell in ("nmosHV", "pmosHV")
     assert circuit.device("MTAIL")[0].params == sizing.TAIL
@@ -104,17 +106,30 @@ def test_correlator_front_end():
 def test_stage2_windows_and_polarity():
     circuit = correlator()
 
-    # straight while POL is low, crossed while it is high, both gated by INT
-    assert pins(circuit, "MWSP", "S") == {"OUTP"} and pins(circuit, "MWSN", "S") == {"OUTN"}
-    assert pins(circuit, "MWXP", "S") == {"OUTN"} and pins(circuit, "MWXN", "S") == {"OUTP"}
+    # straight onto pair 1 while POL is low, crossed onto pair 2 while it is high, both gated by INT
+    assert pins(circuit, "MWSP", "S") == {"H1P"} and pins(circuit, "MWSN", "S") == {"H1N"}
+    assert pins(circuit, "MWXP", "S") == {"H2N"} and pins(circuit, "MWXN", "S") == {"H2P"}
+    assert pins(circuit, "MWSP", "D") == pins(circuit, "MWXP", "D") == {"XP"}
     assert pins(circuit, "MWSP", "G") == {"GS"} and pins(circuit, "MWXP", "G") == {"GX"}
     assert pins(circuit, "MGSP", "S") == pins(circuit, "MGXP", "S") == {"INT"}
     assert pins(circuit, "MGSP", "G") == {"POL"} and pins(circuit, "MGXP", "G") == {"GS"}
 
-    # dump and X reset go to the reference, and C_h hangs on each output
-    assert pins(circuit, "MDP", "S") == pins(circuit, "MRXP", "S") == {"VREF"}
-    assert pins(circuit, "MDP", "G") == {"DUMP"} and pins(circuit, "MRXP", "G") == {"INTB"}
-    assert pins(circuit, "CHP", "PLUS") == {"OUTP"} and pins(circuit, "CHN", "PLUS") == {"OUTN"}
+    # both pairs alike, each node on its own C_h, and SHARE joins the P sides to OUTP and the N sides to OUTN
+    for node in ("H1P", "H1N", "H2P", "H2N"):
+        assert circuit.device(f"C{node}")[0].params == sizing.HOLD_CAPACITOR
+        assert pins(circuit, f"C{node}", "PLUS") == {node}
+        assert pins(circuit, f"MSH{node}", "G") == {"SHARE"}
+        assert pins(circuit, f"MSH{node}", "S") == {"OUT" + node[-1]}
+
+    # six dump switches, one a node, and the X reset, all to the reference
+    for node in ("H1P", "H1N", "H2P", "H2N", "OUTP", "OUTN"):
+        assert pins(circuit, f"MD{node}", "D") == {node} and pins(circuit, f"MD{node}", "G") == {"DUMP"}
+        assert pins(circuit, f"MD{node}", "S") == {"VREF"}
+    assert pins(circuit, "MRXP", "S") == {"VREF"} and pins(circuit, "MRXP", "G") == {"INTB"}
+
+    # the reset gate's driver runs from the clamped rail and follows INT
+    assert pins(circuit, "MINTP", "S") == {"RAIL"} and pins(circuit, "MINTP", "G") == {"INT"}
+    assert pins(circuit, "MINTB", "G") == {"INT"} and pins(circuit, "MINTB", "D") == {"INTB"}
 
     # a correlated pulse lowers MIDP, so QS2N's collector must feed XP
     assert pins(circuit, "QS2P", "B") == {"B2P"} and pins(circuit, "MOUTP", "G") == {"C2N"}

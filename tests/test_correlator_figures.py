@@ -287,7 +287,8 @@ def test_psrr_needs_both_ac_files(tmp_path):
     with pytest.raises(measure.MeasureError):
         figures.figures("psrr", str(tmp_path), correlator())
 
-    # with the window-open file as well, both figures print
+    # with the window-open file as well, both figures print and psrr_db is the worse of the two
     (tmp_path / "psrr_window.txt").write_text("frequency ix_re ix_im\n1e8 2e-6 0.0\n")
     found = figures.figures("psrr", str(tmp_path), correlator())
-    assert found["psrr_db"] == pytest.approx(found["psrr_window_db"] + 20 * math.log10(2), abs=1e-9)
+    assert found["psrr_hold_db"] == pytest.approx(found["psrr_window_db"] + 20 * math.log10(2), abs=1e-9)
+    assert found["psrr_db"] == found["psrr_window_db"]

@@ -11,11 +11,11 @@ from gusset import measure
 HELD = 20e-3
 HOLD = sequence.HOLD_LENGTH
 FIRST = sequence.READING_START
-SECOND = FIRST + sequence.length()
-CLOSE = sequence.close(SECOND)
-END = CLOSE + HOLD
-RESIDUE = END + sequence.RESIDUE_DELAY
-STOP = END + sequence.DUMP_LENGTH + 0.2e-9
+SECOND = FIRST + sequence.close() + sequence.FOLLOWED_HOLD
+VALID = sequence.valid(SECOND)
+END = VALID + HOLD
+RESIDUE = END + sequence.SHARE_TO_DUMP + sequence.RESIDUE_DELAY
+STOP = RESIDUE + 0.2e-9
 
 
 # Synthetic runs
@@ -32,52 +32,84 @@ def write_columns(path, time, columns):
     return figures.read_wrdata(path)
 
 
-def gate(time, rise, fall):
-    """A 0/1.2 V pulse whose edges begin at rise and fall."""
-    return 1.2 * (np.clip((time - rise) / sequence.EDGE, 0, 1) - np.clip((time - fall) / sequence.EDGE, 0, 1))
+def gate(time, rise, fall=None):
+    """A 0/1.2 V pulse whose edges begin at rise and fall; no fall stays high."""
+    level = np.clip((time - rise) / sequence.EDGE, 0, 1)
+    if fall is not None:
+        level = level - np.clip((time - fall) / sequence.EDGE, 0, 1)
+    return 1.2 * level
 
 
-def reading(start, held, before=0.0, left=0.0):
-    """Output knots of one reading: DUMP takes before to left, then each pulse adds half of held."""
-    first, second = (pulse + sequence.PULSE_LENGTH for pulse in sequence.pulses(start))
-    return [(start, before), (start + sequence.DUMP_LENGTH, left), (first - sequence.PULSE_LENGTH, left),
-            (first, left + held / 2), (second - sequence.PULSE_LENGTH, left + held / 2), (second, left + held)]
+def reading(start, held, before=0.0, left=0.0, settle=0.1e-9):
+    """Output knots of one reading: DUMP takes before to left, and SHARE takes it to left + held."""
+    share = sequence.share(start)
+    return [(start, before), (start + sequence.DUMP_LENGTH, left), (share, left),
+            (share + settle, left + held)]
 
 
-def write_readings(path, starts, knots, stop, drop=None):
-    """Readings at starts with DUMP once more after the last hold, the output following knots."""
+def pair_knots(start, value):
+    """Pair 1 of one reading: dumped, then window 1's pulse charges it to value."""
+    pulse = sequence.pulses(start)[0]
+    return [(start, 0.0), (start + sequence.DUMP_LENGTH, 0.0), (pulse, 0.0),
+            (pulse + sequence.PULSE_LENGTH, value)]
+
+
+def x_knots(start, level, step):
+    """X rests at level before window 1 and at level + step before window 2."""
+    first, second = sequence.windows(start)
+    return [(start, level), (first[1], level), (first[1] + 0.3e-9, level + step), (second[1], level + step)]
+
+
+def write_readings(path, starts, knots, stop, pair=None, x=None, extra_dump=False, share=True, drop=None):
+    """Readings at starts, the output following knots, pair 1 following pair and X following x."""
     time = time_grid(stop)
-    dumps = [*starts, starts[-1] + sequence.length()]
+    dumps = [*starts] + ([starts[-1] + sequence.close() + sequence.FOLLOWED_HOLD + HOLD] if extra_dump else [])
     windows = [sequence.windows(start) for start in starts]
-    points = np.array(knots)
-    output = np.interp(time, points[:, 0], points[:, 1])
+    shares = []
+    for start in starts:
+        later = [dump for dump in dumps if dump > sequence.share(start)]
+        shares.append((sequence.share(start), min(later) - sequence.SHARE_TO_DUMP if later else None))
+
+    def follow(points):
+        points = np.array(points or [(0.0, 0.0)])
+        return np.interp(time, points[:, 0], points[:, 1])
+
+    output, first, bridge = follow(knots), follow(pair), follow(x)
     columns = {
-        "v(int)": sum(gate(time, *window) for pair in windows for window in pair),
+        "v(int)": sum(gate(time, *window) for pair_of in windows for window in pair_of),
         "v(dump)": sum(gate(time, start, start + sequence.DUMP_LENGTH) for start in dumps),
-        "v(pol)": sum(gate(time, first[1] + 0.5e-9, second[1] + 0.5e-9) for first, second in windows),
-        "v(outp)": 0.8 + output / 2,
-        "v(outn)": 0.8 - output / 2,
+        "v(pol)": sum(gate(time, one[1] + 0.2e-9, two[1] + 0.2e-9) for one, two in windows),
+        "v(share)": sum(gate(time, *edges) for edges in shares) if share else 0 * time,
+        "v(outp)": 0.5 + output / 2, "v(outn)": 0.5 - output / 2,
+        "v(xdut.h1p)": 0.5 + first / 2, "v(xdut.h1n)": 0.5 - first / 2,
+        "v(xdut.h2p)": 0.5 + 0 * time, "v(xdut.h2n)": 0.5 + 0 * time,
+        "v(xdut.xp)": 0.5 + bridge / 2, "v(xdut.xn)": 0.5 - bridge / 2,
     }
     columns.pop(drop, None)
     return write_columns(path, time, columns)
 
 
 def hold_run(path, first, second, hold=None, left=0.0, residue=0.0, stop=STOP, drop=None):
-    """Reading A holding first, then reading B holding second and following hold (offset, value)."""
+    """Reading A holding first, then reading B holding second and following hold (offset from t_v, value)."""
     hold = hold or [(HOLD, left + second)]
     knots = reading(FIRST, first) + reading(SECOND, second, before=first, left=left)
-    knots += [(CLOSE + offset, value) for offset, value in hold] + [(RESIDUE, residue), (STOP, 0.0)]
-    return write_readings(path, [FIRST, SECOND], knots, stop, drop)
+    knots += [(VALID + offset, value) for offset, value in hold]
+    knots += [(END + sequence.SHARE_TO_DUMP, hold[-1][1]), (RESIDUE - 0.2e-9, residue), (STOP, residue)]
+    return write_readings(path, [FIRST, SECOND], knots, stop, extra_dump=True, drop=drop)
 
 
 def hold_figures(folder, second=HELD, fresh=HELD, **options):
     return readings.hold({"hold_run.txt": hold_run(folder / "hold_run.txt", -3 * HELD, second, **options),
-                          "hold_fresh.txt": hold_run(folder / "hold_fresh.txt", 0.0, fresh)})
+                          "hold_fresh.txt": single(folder / "hold_fresh.txt", fresh)})
 
 
-def single(path, held):
-    knots = reading(FIRST, held) + [(sequence.close(FIRST) + 0.3e-9, held)]
-    return write_readings(path, [FIRST], knots, sequence.close(FIRST) + 0.3e-9)
+def single(path, held, window=None, x=(0.0, 0.0), share=True, drop=None, stop=None):
+    """One reading from the operating point, run up to just past its t_v."""
+    stop = stop or sequence.valid(FIRST) + 0.1e-9
+    knots = reading(FIRST, held) + [(stop, held)]
+    window = held / 2 if window is None else window
+    return write_readings(path, [FIRST], knots, stop, pair=pair_knots(FIRST, window),
+                          x=x_knots(FIRST, *x), share=share, drop=drop)
 
 
 # Hold
@@ -132,7 +164,7 @@ def test_hold_missing_column(tmp_path):
                          ids=["high", "low", "inside"])
 def test_carry_over(tmp_path, after, exceeds):
     knots = reading(FIRST, 10 * HELD) + reading(SECOND, after * HELD, before=10 * HELD)
-    stop = CLOSE + 0.3e-9
+    stop = VALID + 0.1e-9
     run = write_readings(tmp_path / "carry_run.txt", [FIRST, SECOND], knots + [(stop, after * HELD)], stop)
     found = readings.carry({"carry_run.txt": run, "carry_fresh.txt": single(tmp_path / "carry_fresh.txt", HELD)})
     assert found["carry_over_pct"] == pytest.approx(abs(after - 1) * 100, abs=1e-3)
@@ -164,6 +196,91 @@ def test_pulse_over_self(tmp_path, pulse, alone, expected):
     assert found["self_mv"] == pytest.approx(alone * 1e3, rel=1e-6)
 
 
+def test_output_read_at_valid_not_before(tmp_path):
+    # The output is still on its way at t_c + 0.2 ns and only reaches HELD at t_v
+    settle = sequence.VALID_DELAY - sequence.SHARE_DELAY
+    stop = sequence.valid(FIRST) + 0.1e-9
+    knots = reading(FIRST, HELD, settle=settle) + [(stop, HELD)]
+    run = write_readings(tmp_path / "pulse_run.txt", [FIRST], knots, stop, pair=pair_knots(FIRST, HELD / 2))
+    found = readings.pulse({"pulse_run.txt": run, "pulse_self.txt": single(tmp_path / "pulse_self.txt", 1e-3)})
+    assert found["pulse_mv"] == pytest.approx(HELD * 1e3, rel=1e-3)
+
+
+def test_share_that_never_rises_fails(tmp_path):
+    # The outputs hold the dumped level, and no reading may be taken from them
+    tables = {"pulse_run.txt": single(tmp_path / "pulse_run.txt", 0.0, window=HELD / 2, share=False),
+              "pulse_self.txt": single(tmp_path / "pulse_self.txt", 1e-3)}
+    with pytest.raises(measure.MeasureError, match="SHARE does not rise"):
+        readings.pulse(tables)
+
+
+def test_missing_share_trace_fails(tmp_path):
+    tables = {"pulse_run.txt": single(tmp_path / "pulse_run.txt", HELD, drop="v(share)"),
+              "pulse_self.txt": single(tmp_path / "pulse_self.txt", 1e-3)}
+    with pytest.raises(measure.MeasureError, match=r"no column v\(share\)"):
+        readings.pulse(tables)
+
+
+def test_garbled_share_trace_fails(tmp_path):
+    single(tmp_path / "pulse_run.txt", HELD)
+    lines = (tmp_path / "pulse_run.txt").read_text().splitlines()
+    header = lines[0].split()
+    fields = lines[40].split()
+    fields[header.index("v(share)")] = "1.2.0"
+    lines[40] = " ".join(fields)
+    (tmp_path / "pulse_run.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        figures.read_wrdata(tmp_path / "pulse_run.txt")
+
+
+@pytest.mark.parametrize("first, second", [(30e-3, 10e-3), (10e-3, 30e-3)], ids=["first_larger", "second_larger"])
+def test_shared_mean_of_two_pairs(first, second):
+    # 97 fF pairs and a 50 fF load: 97 (30 + 10) / 244 = 15.90 mV in either order
+    assert readings.shared(first, second, 97e-15, 50e-15) == pytest.approx(15.9016e-3, rel=1e-4)
+
+
+def test_shared_rejects_bad_capacitance():
+    with pytest.raises(measure.MeasureError):
+        readings.shared(1e-3, 1e-3, 0.0, 50e-15)
+
+
+@pytest.mark.parametrize("step", [0.9e-3, -1.1e-3], ids=["inside", "past"])
+def test_x_at_both_openings(tmp_path, step):
+    tables = {"pulse_run.txt": single(tmp_path / "pulse_run.txt", HELD),
+              "pulse_self.txt": single(tmp_path / "pulse_self.txt", 1e-3, x=(5e-3, step))}
+    found = readings.pulse(tables)
+    assert found["x_open_self_mv"] == pytest.approx(5, abs=1e-6)
+    assert found["x_step_self_mv"] == pytest.approx(step * 1e3, abs=1e-6)
+    assert (abs(found["x_step_self_mv"]) <= 1) == (abs(step) <= 1e-3)
+
+
+def mismatch_run(path, alone, pulse, hold):
+    """The template-alone reading, then the pulse reading and its hold (offset from t_v, value)."""
+    valid = sequence.valid(SECOND)
+    knots = reading(FIRST, alone) + reading(SECOND, pulse, before=alone)
+    knots += [(valid, pulse)] + [(valid + offset, value) for offset, value in hold]
+    knots += [(valid + HOLD + 0.1e-9, hold[-1][1])]
+    pair = pair_knots(FIRST, alone / 2) + pair_knots(SECOND, pulse / 2)
+    return write_readings(path, [FIRST, SECOND], knots, valid + HOLD + 0.1e-9, pair=pair)
+
+
+@pytest.mark.parametrize("ratio", [0.905, 0.895])
+def test_mismatch_hold_ratio_from_valid(tmp_path, ratio):
+    # The output before t_v is the dumped level and must not count as the lowest point
+    run = mismatch_run(tmp_path / "mismatch.txt", 0.5e-3, HELD, [(HOLD, ratio * HELD)])
+    found = readings.mismatch({"mismatch.txt": run})
+    assert found["hold_ratio"] == pytest.approx(ratio, abs=1e-3)
+    assert found["pulse_over_self_db"] == pytest.approx(20 * math.log10(HELD / 0.5e-3), abs=1e-3)
+    assert found["self_mv"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_mismatch_inverted_pulse_fails(tmp_path):
+    run = mismatch_run(tmp_path / "mismatch.txt", 0.5e-3, -HELD, [(HOLD, -HELD)])
+    found = readings.mismatch({"mismatch.txt": run})
+    assert found["hold_ratio"] == readings.BROKEN_RATIO
+    assert found["pulse_over_self_db"] == -120.0
+
+
 # PSRR
 def ac_table(folder, frequency, real, imaginary):
     (folder / "psrr_ac.txt").write_text(f"frequency ix_re ix_im\n{frequency!r} {real!r} {imaginary!r}\n")
@@ -171,27 +288,36 @@ def ac_table(folder, frequency, real, imaginary):
 
 
 def test_psrr_closed_form(tmp_path):
-    side = 150e-15
-    found = readings.psrr(ac_table(tmp_path, 100.4e6, 3e-6, -4e-6), side)
+    hold, load = 97e-15, 50e-15
+    found = readings.psrr(ac_table(tmp_path, 100.4e6, 3e-6, -4e-6), hold, load)
 
-    # Integrate both windows by quadrature, window 2 with the opposite sign
+    # Integrate both windows by quadrature, window 2 with the opposite sign, and share onto the load
     phasors = []
     for opening, closing in sequence.windows():
         time = np.linspace(opening, closing, 200001)
         phasors.append(np.trapezoid(np.exp(2j * np.pi * 100.4e6 * time), time))
-    error = 2 / side * 5e-6 * abs(phasors[0] - phasors[1])
+    error = 2 * 5e-6 * abs(phasors[0] - phasors[1]) / (2 * hold + load)
     assert found["error_mv_per_v"] == pytest.approx(error * 1e3, rel=1e-6)
     assert found["psrr_db"] == pytest.approx(-20 * math.log10(error), rel=1e-6)
     assert found["ripple_current_ua"] == pytest.approx(5, rel=1e-12)
 
 
 def test_psrr_zero_current(tmp_path):
-    assert readings.psrr(ac_table(tmp_path, 100e6, 0.0, 0.0), 150e-15)["psrr_db"] == pytest.approx(300)
+    assert readings.psrr(ac_table(tmp_path, 100e6, 0.0, 0.0), 97e-15, 50e-15)["psrr_db"] == pytest.approx(300)
 
 
 def test_psrr_wrong_frequency(tmp_path):
     with pytest.raises(measure.MeasureError, match="Hz"):
-        readings.psrr(ac_table(tmp_path, 102e6, 3e-6, 0.0), 150e-15)
+        readings.psrr(ac_table(tmp_path, 102e6, 3e-6, 0.0), 97e-15, 50e-15)
+
+
+@pytest.mark.parametrize("hold_db, window_db", [(40.0, 33.0), (33.0, 40.0)], ids=["window_worse", "hold_worse"])
+def test_psrr_takes_the_worse_state(hold_db, window_db):
+    def state(value):
+        return {"psrr_db": value, "ripple_current_ua": 1.0, "error_mv_per_v": 1.0}
+    found = readings.psrr_worst(state(hold_db), state(window_db))
+    assert found["psrr_db"] == 33.0
+    assert found["psrr_hold_db"] == hold_db and found["psrr_window_db"] == window_db
 
 
 def test_psrr_transient(tmp_path):
@@ -223,7 +349,7 @@ def test_current_missing_column(tmp_path):
 # Input failures
 @pytest.mark.parametrize("bench", list(readings.FILES))
 def test_missing_file(bench):
-    run = {"psrr": lambda tables: readings.psrr(tables, 150e-15)}.get(bench, getattr(readings, bench))
+    run = {"psrr": lambda tables: readings.psrr(tables, 97e-15, 50e-15)}.get(bench, getattr(readings, bench))
     with pytest.raises(measure.MeasureError, match=readings.FILES[bench][0]):
         run({})
 

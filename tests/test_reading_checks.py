@@ -16,7 +16,7 @@ PREFIX = f"readings_{os.environ.get('PYTEST_XDIST_WORKER', 'main')}_"
 NETLIST = os.path.join(ROOT, "netlists", "correlator.spice")
 PSRR_DECK = os.path.join(ROOT, "designs", "correlator", "benches", "psrr.sp")
 HOLD_CASE = os.path.join(ROOT, "tests", "cases", "hold_rc.sp")
-PROBES = "v(int) v(outp) v(outn)"
+PROBES = "v(int) v(share) v(outp) v(outn)"
 
 # ideal hold output, RC = 10.3 ns
 HOLD_INTERVAL = 2.3e-9
@@ -37,10 +37,11 @@ AGREEMENT_DB = 6.0
 # resistor. At 500 kohm the AC figure reads about 30 dB, while a few kilohm pull it below 10 dB.
 ASYMMETRY = "Rasymmetry vdd xdut.c2p 500k"
 
-PSRR_MISS = ("at tt the AC bench reads about 32.5 dB and the rippled readings about 39.4 dB, 6.8 dB apart "
+PSRR_MISS = ("at tt the AC bench reads about 43.7 dB and the rippled readings about 49.8 dB, 6.2 dB apart "
              "against the 6 dB bound. The AC bench holds INT low, where the reset switches tie X to VREF and "
              "carry stage 2's offset current, a path that is open while a window integrates. Before the reset "
-             "gate was clamped below VDD the two read 29.8 and 46.7 dB")
+             "gate was clamped below VDD the two read 29.8 and 46.7 dB, and before the tail reference was "
+             "held by its gate capacitor, with the stage 2 of step 3, 32.5 and 39.4 dB")
 
 
 def nanoseconds(value):
@@ -58,7 +59,7 @@ def run(case, entry, title, netlist, control, libraries=tuple(sizing.LIBRARIES))
 def hold_netlist():
     first = sequence.READING_START
     second = first + sequence.close() + sequence.FOLLOWED_HOLD
-    tail_dump = sequence.close(second) + sequence.HOLD_LENGTH
+    tail_dump = sequence.valid(second) + sequence.HOLD_LENGTH + sequence.SHARE_TO_DUMP
     parameters = (f".param resistance={RESISTANCE:g} capacitance={CAPACITANCE:g} charge={CHARGE:g} "
                   f"second={second:.6e} reading_a=-1 reading_b=1")
     sources = decks.controls([first, second], dumps=[(tail_dump, tail_dump + sequence.DUMP_LENGTH)])
@@ -102,7 +103,7 @@ def psrr_ac(entry):
     control = [line for line in lines[opening + 1:closing] if line != "set num_threads=1"]
     folder = run("psrr_ac", entry, "Correlator supply rejection with one asymmetry", netlist, control)
     table = {"psrr_ac.txt": readings.read_ac(os.path.join(folder, "psrr_ac.txt"))}
-    return readings.psrr(table, sizing.HOLD_SIDE_CAPACITANCE)
+    return readings.psrr(table, sizing.HOLD_CAPACITANCE, sizing.LOAD_BENCH_CAPACITANCE)
 
 
 def ripple_netlist(entry, phase):
@@ -113,13 +114,13 @@ def ripple_netlist(entry, phase):
     if phase is not None:
         bench[0] = f"Vdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE:g} {readings.PSRR_FREQUENCY:g} 0 0 {phase})"
     terminations = [f"R{node} {node} 0 50" for node in ("rfp", "rfn", "tp", "tn")]
-    return [f".param vdd={entry.vdd:g}", f".include {NETLIST}", *bench, *terminations,
+    return [f".param vdd={entry.vdd:g} cload={decks.LOAD}", f".include {NETLIST}", *bench, *terminations,
             *decks.controls([sequence.READING_START]), ASYMMETRY]
 
 
 def ripple_runs(entry):
     """The reference reading and one for each phase, two ngspice runs at a time."""
-    stop = sequence.close(sequence.READING_START) + decks.STOP_MARGIN
+    stop = sequence.valid(sequence.READING_START) + decks.STOP_MARGIN
     jobs = [("psrr_ripple_reference", None)] + [(f"psrr_ripple_{phase:03d}", phase) for phase in PHASES]
 
     def job(index, case, phase):

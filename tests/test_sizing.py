@@ -1,17 +1,17 @@
 """Sizing relations against the kit's models"""
 
 import functools
-import math
+import json
 import os
 import re
-import subprocess
-import tempfile
 
 import numpy as np
 import pytest
 
 from designs.correlator import sizing
+from designs.correlator.benches import readings
 from designs.correlator.circuit import multiplier_core
+from gusset import measure
 from gusset.views import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -36,6 +36,13 @@ MISSES = {
     ("lowest_gain", "quad at rest"): f"about 113 GHz at 0.23 mA, tail 1.8 mA; {SLOW_CAUSE}",
     ("lowest_gain", "quad on"): f"about 162 GHz at 0.45 mA; {SLOW_CAUSE}",
     ("lowest_gain", "RF"): f"about 111 GHz at 0.23 mA, tail 1.8 mA; {SLOW_CAUSE}",
+    ("fast_hot_low", "quad at rest"): "about 165 GHz at 0.26 mA (hbt_bcs, 125 C, 2.375 V); the rule needs about 0.48 mA",
+    ("fast_hot_low", "RF"): "about 163 GHz at 0.26 mA (hbt_bcs, 125 C, 2.375 V); the rule needs about 0.48 mA",
+    ("passives_slow_mos_fast", "quad at rest"): "about 212 GHz at 0.27 mA (hbt_bcs, 27 C); the rule needs more current",
+    ("passives_slow_mos_fast", "RF"): "about 213 GHz at 0.27 mA (hbt_bcs, 27 C); the rule needs more current",
+    ("passives_fast_mos_slow", "quad at rest"): "about 146 GHz at 0.23 mA (hbt_wcs, 27 C); the rule needs more current",
+    ("passives_fast_mos_slow", "quad on"): "about 203 GHz at 0.47 mA (hbt_wcs, 27 C); the rule needs more current",
+    ("passives_fast_mos_slow", "RF"): "about 145 GHz at 0.24 mA (hbt_wcs, 27 C); the rule needs more current",
 }
 
 CORE_COLLECTORS = 2.1
@@ -159,54 +166,125 @@ class FakeQuad:
     emitter_resistance = 0.0
 
 
-# signoff sim runs that pytest starts as soon as it has collected their tests
-RUNNING = {}
+# Signoff run figures
+# The bench tests read the figures of the correlator's signoff run of the same CI, so that no bench
+# is simulated twice. CORRELATOR_RUN can point them at another run folder.
+SIGNOFF_RUN = os.environ.get("CORRELATOR_RUN", os.path.join(ROOT, "build", "signoff", "correlator"))
+MAKE_RUN = "make signoff (signoff run signoff/correlator.toml)"
+BENCH_LOGS = ("run.log", "post.log")
 
 
-def start_bench(bench):
-    """Start signoff sim of one bench at tt on the schematic, in a run folder of its own."""
-    if bench in RUNNING:
-        return
-    folder = os.path.join(ROOT, "build", "signoff", f"{PREFIX}{bench}")
-    os.makedirs(os.path.dirname(folder), exist_ok=True)
-    output = tempfile.TemporaryFile(mode="w+")
-    process = subprocess.Popen(["signoff", "sim", "signoff/correlator.toml", bench, "--corner", "tt", "--schematic",
-                                "--samples", "0", "--out", folder],
-                               cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, text=True)
-    print(f"signoff sim {bench} started")
-    RUNNING[bench] = (process, output)
+class RunError(RuntimeError):
+    pass
 
 
-def stop_benches():
-    for process, output in RUNNING.values():
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-        output.close()
-    RUNNING.clear()
+def printed(path, figure):
+    """Every value that one log prints as 'figure = value'."""
+    if not os.path.isfile(path):
+        return []
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    return re.findall(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
 
 
-def bench_at_tt(bench, figure):
-    """One figure of a bench at tt on the schematic, from its signoff sim run."""
-    start_bench(bench)
-    process, output = RUNNING[bench]
-    process.wait()
-    output.seek(0)
-    text = output.read()
-    assert process.returncode == 0, f"signoff sim failed:\n{text}"
-    found = re.findall(rf"\b{figure}\s*=\s*([^,\s]+)", text)
-    assert len(found) == 1, f"signoff sim printed {figure} {len(found)} times:\n{text}"
-    value = float(found[0])
-    assert math.isfinite(value)
+def run_figure(bench, figure, corner="tt", run=SIGNOFF_RUN):
+    """One figure that a bench printed at one corner in the correlator's signoff run."""
+    shown = os.path.relpath(run, ROOT) if run.startswith(ROOT + os.sep) else run
+
+    # check the run's report
+    report = os.path.join(run, "report.json")
+    if not os.path.isfile(report):
+        raise RunError(f"{shown} holds no report.json; run {MAKE_RUN} first")
+    try:
+        with open(report) as handle:
+            name = json.load(handle)["name"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise RunError(f"{shown}/report.json is garbled ({error!r}); run {MAKE_RUN} again") from None
+    if name != "correlator":
+        raise RunError(f"{shown}/report.json is a run of {name!r}, not correlator; run {MAKE_RUN} first")
+
+    # find the figure in the bench's logs at the corner
+    folder = os.path.join(run, "spec", bench)
+    found = [value for log in BENCH_LOGS for value in printed(os.path.join(folder, corner, log), figure)]
+    if not found:
+        others = sorted(entry for entry in (os.listdir(folder) if os.path.isdir(folder) else [])
+                        if any(printed(os.path.join(folder, entry, log), figure) for log in BENCH_LOGS))
+        where = f" (only at {', '.join(others)})" if others else ""
+        raise RunError(f"{shown} holds no {figure} of bench {bench} at {corner}{where}; run {MAKE_RUN} first")
+    if len(found) > 1:
+        raise RunError(f"bench {bench} printed {figure} {len(found)} times at {corner} in {shown}")
+    try:
+        value = measure.number(found[0], figure)
+    except measure.MeasureError as error:
+        raise RunError(f"{error}, bench {bench} at {corner} in {shown}") from None
+    print(f"{figure} = {value:g} from bench {bench} at {corner} in {shown}")
     return value
 
 
+def fake_run(folder, name="correlator", figures=None):
+    """A run folder with a report and the post.log of each (corner, text) of figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "figures": {}}))
+    for corner, text in (figures or {}).items():
+        logs = folder / "spec" / "pulse" / corner
+        logs.mkdir(parents=True)
+        (logs / "post.log").write_text(text)
+    return str(folder)
+
+
+POST_LOG = "pulse_mv = 9.51\nwindow_pulse_mv = 4.7523\nwindow_self_mv = 0.012\n"
+
+
+def test_run_figure_reads_the_corner(tmp_path):
+    run = fake_run(tmp_path / "run", figures={"tt": POST_LOG, "slow": POST_LOG.replace("4.7523", "3.9")})
+    assert run_figure("pulse", "window_pulse_mv", run=run) == pytest.approx(4.7523)
+    assert run_figure("pulse", "window_pulse_mv", corner="slow", run=run) == pytest.approx(3.9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no run", "holds no report.json"),
+    ("no report", "holds no report.json"),
+    ("garbled report", "garbled"),
+    ("other configuration", "not correlator"),
+    ("no figure", "holds no window_pulse_mv"),
+    ("other corner only", r"only at slow, tt_sample_1"),
+    ("garbled figure", "not a number"),
+    ("non-finite figure", "not finite"),
+    ("printed twice", "2 times"),
+])
+def test_run_figure_refuses(tmp_path, case, message):
+    folder = tmp_path / "run"
+    if case == "no run":
+        run = str(folder)
+    elif case == "no report":
+        run = fake_run(folder, figures={"tt": POST_LOG})
+        (folder / "report.json").unlink()
+    elif case == "garbled report":
+        run = fake_run(folder, figures={"tt": POST_LOG})
+        (folder / "report.json").write_text('{"name": "correlator", "verdict": ')
+    elif case == "other configuration":
+        run = fake_run(folder, name="primitives", figures={"tt": POST_LOG})
+    elif case == "no figure":
+        run = fake_run(folder, figures={"tt": POST_LOG.replace("window_pulse_mv", "window_pulse")})
+    elif case == "other corner only":
+        run = fake_run(folder, figures={"slow": POST_LOG, "tt_sample_1": POST_LOG})
+    elif case == "garbled figure":
+        run = fake_run(folder, figures={"tt": POST_LOG.replace("4.7523", "4.75.23")})
+    elif case == "non-finite figure":
+        run = fake_run(folder, figures={"tt": POST_LOG.replace("4.7523", "nan")})
+    else:
+        run = fake_run(folder, figures={"tt": POST_LOG + "window_pulse_mv = 4.7523\n"})
+    with pytest.raises(RunError, match=message) as error:
+        run_figure("pulse", "window_pulse_mv", run=run)
+    if case not in ("garbled figure", "non-finite figure", "printed twice"):
+        assert "make signoff" in str(error.value)
+
+
 # Conversion gain
-@pytest.mark.bench("gain")
 def test_conversion_gain_against_the_bench():
     typical = derivation("tt")
     formula = sizing.decibels(typical.gain)
-    bench = bench_at_tt("gain", "gain_25g_db")
+    bench = run_figure("gain", "gain_25g_db")
     print(f"conversion gain at tt: bench {bench:.2f} dB, formula {formula:.2f} dB")
     assert formula - 3 <= bench <= formula + 1
 
@@ -232,16 +310,30 @@ def test_pulse_charge_limits():
     assert sizing.pulse_charge(gm, FakeQuad(), template_scale=-sizing.TEMPLATE_PULSE) < 0
 
 
-@pytest.mark.bench("pulse")
 def test_pulse_hold_against_the_bench():
     typical = derivation("tt")
     formula = typical.pulse_hold * 1e3
-    bench = bench_at_tt("pulse", "window_pulse_mv")
+    bench = run_figure("pulse", "window_pulse_mv")
     print(f"held pulse of one window at tt: bench {bench:.2f} mV, V_hold relation {formula:.2f} mV")
 
     # The relation leaves out the pin attenuation and what the coupling network takes at GHz,
     # so the bench sits below it; a factor of 2 either way fails.
     assert 0.65 * formula <= bench <= 1.1 * formula
+
+
+def test_shared_output_against_charge_sharing():
+    # Two pairs of C_h charged to V1 and V2 and a dumped 50 fF pin load give
+    # C_h (V1 + V2) / (2 C_h + C_L); a swapped pair gives V1 - V2 and a lost pair half the value.
+    first = run_figure("pulse", "window_pulse_mv")
+    second = run_figure("pulse", "second_pulse_mv")
+    output = run_figure("pulse", "pulse_mv")
+    hand = readings.shared(first, second, sizing.HOLD_CAPACITANCE, sizing.LOAD_BENCH_CAPACITANCE)
+    print(f"shared output at tt: bench {output:.3f} mV, charge sharing {hand:.3f} mV "
+          f"from pairs of {first:.3f} and {second:.3f} mV")
+
+    # The junction and overlap capacitance of the window, share and dump switches adds about 15 fF to
+    # each pair node and 25 fF to each output; with them the shared value falls by 6 to 11 %
+    assert hand * 0.85 <= output <= hand * 1.05
 
 
 # Passives
@@ -324,6 +416,22 @@ def test_missing_ngspice(monkeypatch):
         sizing.kit()
 
 
+def test_schematic_is_the_committed_netlist():
+    with open(os.path.join(ROOT, sizing.SCHEMATIC)) as handle:
+        assert sizing.schematic() == {"correlator.spice": handle.read()}
+
+
+@pytest.mark.parametrize("text", [None, "", "* correlator\n.subckt multiplier_core a b\n.ends\n"],
+                         ids=["missing", "empty", "other_cell"])
+def test_schematic_refuses(tmp_path, monkeypatch, text):
+    if text is not None:
+        (tmp_path / "netlists").mkdir()
+        (tmp_path / sizing.SCHEMATIC).write_text(text)
+    monkeypatch.setattr(sizing, "ROOT", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="make update-netlists"):
+        sizing.schematic()
+
+
 # Chopping budget
 class FakeStage:
     def __init__(self, capacitance, resistance=20e3, transconductance=-2e-3):
@@ -339,20 +447,12 @@ class FakeResult:
         self.stage2 = stage
 
 
-def test_shared_fraction_either_side_of_the_hold_capacitance():
-    # just above the outputs' own capacitance X takes a sliver, below it nothing
-    above = FakeStage((sizing.HOLD_SIDE_CAPACITANCE + 2e-15) / 2)
-    below = FakeStage((sizing.HOLD_SIDE_CAPACITANCE - 2e-15) / 2)
-    assert sizing.shared_fraction(above) == pytest.approx(2e-15 / (sizing.HOLD_SIDE_CAPACITANCE + 2e-15))
-    assert sizing.shared_fraction(below) == 0.0
+def test_chopping_budget_scales_with_the_rate():
+    slow, fast = FakeResult(FakeStage(100e-15, transconductance=-1e-3)), FakeResult(FakeStage(100e-15))
+    first, second = sizing.chopping_budget(slow), sizing.chopping_budget(fast)
 
-
-def test_chopping_budget_follows_the_leak():
-    tight, leaky = FakeResult(FakeStage(100e-15, 200e3)), FakeResult(FakeStage(100e-15, 20e3))
-    first, second = sizing.chopping_budget(tight), sizing.chopping_budget(leaky)
-    name = "leak of window 1 during window 2"
-
-    # ten times the resistance leaves a tenth of the leak, and every term is positive
-    assert first[name] == pytest.approx(second[name] / 10, rel=1e-9)
+    # twice the transconductance doubles every term that the offset or the step drives, and every term is positive
+    name = "offset of one window, for scale"
+    assert second[name] == pytest.approx(2 * first[name], rel=1e-9)
     assert all(value > 0 for value in first.values())
-    assert first["offset of one window, for scale"] == second["offset of one window, for scale"]
+    assert first["unequal injected charge"] == second["unequal injected charge"]

@@ -31,13 +31,14 @@ def multiplier_core():
     return core
 
 
-CORRELATOR_PORTS = ["RFP", "RFN", "TP", "TN", "DUMP", "INT", "POL", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
+CORRELATOR_PORTS = ["RFP", "RFN", "TP", "TN", "DUMP", "INT", "POL", "SHARE", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
 
 # core ports to correlator nets: the bases sit behind the coupling capacitors
 CORE_NETS = {"TP": "TBP", "TN": "TBN", "RFP": "RBP", "RFN": "RBN",
              "MIDP": "MIDP", "MIDN": "MIDN", "TAIL": "TAIL", "VSS": "VSS"}
 
 UNIT = {"Nx": 1}
+HOLD_NODES = ("H1P", "H1N", "H2P", "H2N")
 STAGE2_UNIT = {"Nx": sizing.STAGE2_UNITS}
 
 
@@ -63,6 +64,9 @@ def correlator():
     add("MPTAIL", "pmosHV", sizing.TAIL_SOURCE, {"D": "NGATE", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
     add("MTDIODE", "nmos", sizing.TAIL_DIODE, {"D": "NGATE", "G": "NGATE", "S": "VSS"})
     add("MTAIL", "nmos", sizing.TAIL, {"D": "TAIL", "G": "NGATE", "S": "VSS"})
+    # The tail reference comes through an hv pmos from VDD, whose output resistance lets the ripple
+    # move I_T and with it the quad's offset at rest; a gate capacitor holds NGATE still.
+    add("MNGCAP", "nmos", sizing.NGATE_CAPACITOR, {"D": "VSS", "G": "NGATE", "S": "VSS"})
 
     # bias replicas: V_RB = V_BE + V_foot, V_TB = V_RB + V_BE + V_drop
     add("RDROP", "rppd", sizing.DROP_RESISTOR, {"PLUS": "BIAST", "MINUS": "BIASD"})
@@ -120,6 +124,10 @@ def stage2(circuit):
     add("RB2P", "rppd", sizing.STAGE2_BASE_RESISTOR, {"PLUS": "VB2", "MINUS": "B2P"})
     add("RB2N", "rppd", sizing.STAGE2_BASE_RESISTOR, {"PLUS": "VB2", "MINUS": "B2N"})
 
+    # The coupling holds a tail of each template burst for 20 ns, so the bases are shorted while INT
+    # is low, and both windows open from the same input.
+    add("MB2EQ", "pmosHV", sizing.INPUT_EQUALIZER, {"D": "B2P", "G": "INT", "S": "B2N", "bulk": "VDD"})
+
     # base bias: V_BE plus an rppd drop, so the stage 2 tail keeps its headroom
     add("MPB2", "pmosHV", sizing.STAGE2_BIAS_SOURCE, {"D": "VB2", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
     add("RB2", "rppd", sizing.STAGE2_BIAS_RESISTOR, {"PLUS": "VB2", "MINUS": "VB2D"})
@@ -163,26 +171,35 @@ def stage2(circuit):
         add(f"M{gate}N", "nmos", sizing.GATE_NMOS, {"D": gate, "G": control, "S": "VSS"})
         add(f"M{gate}D", "nmos", sizing.GATE_PULLDOWN, {"D": gate, "G": "NGATE", "S": "VSS"})
 
-    # window switches: straight with POL low, crossed with POL high
-    add("MWSP", "nmos", sizing.WINDOW_SWITCH, {"D": "XP", "G": "GS", "S": "OUTP"})
-    add("MWSN", "nmos", sizing.WINDOW_SWITCH, {"D": "XN", "G": "GS", "S": "OUTN"})
-    add("MWXP", "nmos", sizing.WINDOW_SWITCH, {"D": "XP", "G": "GX", "S": "OUTN"})
-    add("MWXN", "nmos", sizing.WINDOW_SWITCH, {"D": "XN", "G": "GX", "S": "OUTP"})
+    # window switches: POL low integrates straight onto pair 1, POL high crossed onto pair 2
+    add("MWSP", "nmos", sizing.WINDOW_SWITCH, {"D": "XP", "G": "GS", "S": "H1P"})
+    add("MWSN", "nmos", sizing.WINDOW_SWITCH, {"D": "XN", "G": "GS", "S": "H1N"})
+    add("MWXP", "nmos", sizing.WINDOW_SWITCH, {"D": "XP", "G": "GX", "S": "H2N"})
+    add("MWXN", "nmos", sizing.WINDOW_SWITCH, {"D": "XN", "G": "GX", "S": "H2P"})
 
-    # X reset: thick oxide, because its gate rises to about 1.7 V while INT is low
-    add("MINTB", "nmosHV", sizing.INVERTER_NMOS, {"D": "INTB", "G": "INT", "S": "VSS"})
-    add("MPINTB", "pmosHV", sizing.INVERTER_SOURCE, {"D": "INTB", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
-    # Two diodes hold the reset gate below VDD, so that supply ripple does not reach it.
-    add("MCLA", "nmosHV", sizing.GATE_CLAMP, {"D": "INTB", "G": "INTB", "S": "INTC"})
+    # X reset: thick oxide, because its gate rises to the clamped rail while INT is low
+    # The driver runs from a rail two diodes above VSS, so that the reset gate rises fast when INT falls
+    # and no supply ripple reaches it.
+    add("MPINTB", "pmosHV", sizing.INVERTER_SOURCE, {"D": "RAIL", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
+    add("MCLA", "nmosHV", sizing.GATE_CLAMP, {"D": "RAIL", "G": "RAIL", "S": "INTC"})
     add("MCLB", "nmosHV", sizing.GATE_CLAMP, {"D": "INTC", "G": "INTC", "S": "VSS"})
+    add("CRAIL", "cmim", sizing.RAIL_CAPACITOR, {"PLUS": "RAIL", "MINUS": "VSS"})
+    add("MINTP", "pmosHV", sizing.INVERTER_PMOS, {"D": "INTB", "G": "INT", "S": "RAIL", "bulk": "VDD"})
+    add("MINTB", "nmosHV", sizing.INVERTER_NMOS, {"D": "INTB", "G": "INT", "S": "VSS"})
     add("MRXP", "nmosHV", sizing.RESET_SWITCH, {"D": "XP", "G": "INTB", "S": "VREF"})
     add("MRXN", "nmosHV", sizing.RESET_SWITCH, {"D": "XN", "G": "INTB", "S": "VREF"})
 
-    # dump and hold
-    add("MDP", "nmos", sizing.DUMP_SWITCH, {"D": "OUTP", "G": "DUMP", "S": "VREF"})
-    add("MDN", "nmos", sizing.DUMP_SWITCH, {"D": "OUTN", "G": "DUMP", "S": "VREF"})
-    add("CHP", "cmim", sizing.HOLD_CAPACITOR, {"PLUS": "OUTP", "MINUS": "VSS"})
-    add("CHN", "cmim", sizing.HOLD_CAPACITOR, {"PLUS": "OUTN", "MINUS": "VSS"})
+    # hold pairs, alike
+    for node in HOLD_NODES:
+        add(f"C{node}", "cmim", sizing.HOLD_CAPACITOR, {"PLUS": node, "MINUS": "VSS"})
+
+    # share: both pairs onto the outputs after window 2
+    for node in HOLD_NODES:
+        add(f"MSH{node}", "nmos", sizing.SHARE_SWITCH, {"D": node, "G": "SHARE", "S": "OUT" + node[-1]})
+
+    # dump: every hold node and output through its own switch
+    for node in HOLD_NODES + ("OUTP", "OUTN"):
+        add(f"MD{node}", "nmos", sizing.DUMP_SWITCH, {"D": node, "G": "DUMP", "S": "VREF"})
 
 
 def stage2_supply():
@@ -201,8 +218,10 @@ def stage2_currents():
         "XP": output, "XN": output, "CMG": sizing.STAGE2_CMFB_CURRENT,
         "CMTA": sizing.STAGE2_CMFB_CURRENT, "CMTB": sizing.STAGE2_CMFB_CURRENT,
         "VREF": sizing.REFERENCE_CURRENT + switch, "OUTP": switch, "OUTN": switch,
-        "INTB": sizing.INVERTER_CURRENT, "INTC": sizing.INVERTER_CURRENT, "GS": 0.1e-3, "GX": 0.1e-3,
-        "INT": 0.2e-3, "POL": 0.1e-3, "DUMP": 0.1e-3,
+        **{node: switch for node in HOLD_NODES},
+        "RAIL": sizing.INVERTER_PEAK_CURRENT, "INTB": sizing.INVERTER_PEAK_CURRENT,
+        "INTC": sizing.INVERTER_CURRENT, "GS": 0.1e-3, "GX": 0.1e-3,
+        "INT": 0.2e-3, "POL": 0.1e-3, "DUMP": 0.1e-3, "SHARE": 0.1e-3,
     }
 
 

@@ -29,8 +29,8 @@ LOAD = {"w": "4u", "l": "5.9u", "b": "0"}                  # R_L, rppd
 INTEGRATOR = {"w": "8u", "l": "8u"}                        # C_int, cmim
 COUPLING = {"w": "36.5u", "l": "36.5u"}                        # series capacitors, cmim
 BIAS_RESISTOR = {"w": "0.5u", "l": "6u", "b": "0"}         # RF base bias, rppd
-TEMPLATE_BIAS_RESISTOR = {"w": "0.5u", "l": "0.75u", "b": "0"}   # template base bias, about 400 ohm, rppd
-TEMPLATE_BIAS_OHMS = 400.0
+TEMPLATE_BIAS_RESISTOR = {"w": "2u", "l": "0.75u", "b": "0"}     # template base bias, about 100 ohm, rppd
+TEMPLATE_BIAS_OHMS = 100.0
 DROP_RESISTOR = {"w": "1u", "l": "0.9u", "b": "0"}         # template replica drop, rppd
 FOOT_RESISTOR = {"w": "1u", "l": "5.7u", "b": "0"}          # replica stack foot, rppd
 FOLLOWER_COLLECTOR = {"w": "2u", "l": "3.6u", "b": "0"}    # 500 ohm shared by both followers, rppd
@@ -44,6 +44,7 @@ REPLICA_SOURCE = {"w": "80u", "l": "0.5u", "ng": "16"}     # sg13_hv_pmos, 4 x 5
 TAIL_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}         # sg13_hv_pmos, 50 uA
 TAIL_DIODE = {"w": "6u", "l": "1u", "ng": "1"}           # sg13_lv_nmos, 50 uA
 TAIL = {"w": "240u", "l": "1u", "ng": "60"}               # sg13_lv_nmos, I_T
+NGATE_CAPACITOR = {"w": "100u", "l": "10u", "ng": "10"}   # sg13_lv_nmos gate, about 8 pF on NGATE
 
 # stage 2: AC-coupled degenerated pair, hv pmos mirror loads, lv nmos sinks, CMFB and switches
 STAGE2_TAIL_CURRENT = 0.3e-3
@@ -51,12 +52,15 @@ STAGE2_MIRROR_RATIO = 3              # output branch over pair collector current
 STAGE2_CMFB_CURRENT = 50e-6          # each of the two CMFB pairs
 REFERENCE_CURRENT = 100e-6           # into the output common-mode reference
 STAGE2_BIAS_CURRENT = 50e-6          # stage 2 base bias stack
-INVERTER_CURRENT = 50e-6             # pull-up of the X reset gate
+INVERTER_CURRENT = 200e-6            # into the reset driver's rail
+INVERTER_PEAK_CURRENT = 2e-3         # reset driver while the reset gate rises, for wire sizing
 LOAD_BENCH_CAPACITANCE = 50e-15      # OUTP and OUTN load in the benches
-HOLD_SIDE_CAPACITANCE = 97e-15 + LOAD_BENCH_CAPACITANCE   # C_h at cap_typ and the bench load
+HOLD_CAPACITANCE = 97e-15            # C_h at cap_typ, each node of a hold pair
+HOLD_SIDE_CAPACITANCE = HOLD_CAPACITANCE                  # what a window integrates onto, each side
 STAGE2_UNITS = 2
 STAGE2_COUPLING = {"w": "36.5u", "l": "36.5u"}             # SHIFT to stage 2 bases, cmim
 STAGE2_BASE_RESISTOR = {"w": "0.5u", "l": "18u", "b": "0"}  # 10 kohm from VB2 to each base, rppd
+INPUT_EQUALIZER = {"w": "20u", "l": "0.45u", "ng": "4"}    # sg13_hv_pmos, B2P to B2N while INT is low
 STAGE2_BIAS_RESISTOR = {"w": "0.5u", "l": "18u", "b": "0"}  # 10 kohm above the bias diode, rppd
 DEGENERATION = {"w": "2u", "l": "1.44u", "b": "0"}         # 200 ohm emitter resistors, rppd
 STAGE2_TAIL = {"w": "36u", "l": "1u", "ng": "9"}           # sg13_lv_nmos, 6 x 50 uA
@@ -69,23 +73,26 @@ CMFB_PAIR = {"w": "6u", "l": "0.3u", "ng": "1"}            # sg13_lv_pmos
 CMFB_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}         # sg13_hv_pmos, 50 uA
 REFERENCE_SOURCE = {"w": "40u", "l": "0.5u", "ng": "8"}    # sg13_hv_pmos, 100 uA
 REFERENCE_RESISTOR = {"w": "1u", "l": "16.6u", "b": "0"}   # 4.5 kohm, rppd
-REFERENCE_CAPACITOR = {"w": "26u", "l": "26u"}             # cmim, about 1 pF
+REFERENCE_CAPACITOR = {"w": "36.5u", "l": "36.5u"}         # cmim, about 2 pF
 HOLD_CAPACITOR = {"w": "8u", "l": "8u"}                    # C_h, cmim, each output to VSS
 WINDOW_SWITCH = {"w": "1u", "l": "0.13u", "ng": "1"}       # sg13_lv_nmos
-DUMP_SWITCH = {"w": "6u", "l": "0.13u", "ng": "1"}         # sg13_lv_nmos
-RESET_SWITCH = {"w": "4u", "l": "0.45u", "ng": "1"}        # sg13_hv_nmos, gate near 1.8 V in hold
+DUMP_SWITCH = {"w": "2u", "l": "0.13u", "ng": "1"}         # sg13_lv_nmos
+SHARE_SWITCH = {"w": "12u", "l": "0.13u", "ng": "2"}       # sg13_lv_nmos, hold pair to output
+RESET_SWITCH = {"w": "8u", "l": "0.45u", "ng": "2"}        # sg13_hv_nmos, gate near 1.7 V in hold
 GATE_PMOS = {"w": "1u", "l": "0.13u", "ng": "1"}           # sg13_lv_pmos, supplied from INT
 GATE_NMOS = {"w": "1u", "l": "0.13u", "ng": "1"}           # sg13_lv_nmos
 GATE_PULLDOWN = {"w": "0.3u", "l": "2u", "ng": "1"}        # sg13_lv_nmos, about 1 uA
 INVERTER_NMOS = {"w": "10u", "l": "0.45u", "ng": "2"}      # sg13_hv_nmos, INT to the reset gate
-INVERTER_SOURCE = {"w": "20u", "l": "0.5u", "ng": "4"}     # sg13_hv_pmos, 50 uA
-GATE_CLAMP = {"w": "16u", "l": "0.5u", "ng": "4"}         # sg13_hv_nmos, two diodes under the reset gate
+INVERTER_SOURCE = {"w": "80u", "l": "0.5u", "ng": "16"}    # sg13_hv_pmos, 4 x 50 uA into the driver's rail
+INVERTER_PMOS = {"w": "10u", "l": "0.45u", "ng": "2"}      # sg13_hv_pmos, rail to the reset gate
+GATE_CLAMP = {"w": "16u", "l": "0.5u", "ng": "4"}         # sg13_hv_nmos, two diodes under the driver's rail
+RAIL_CAPACITOR = {"w": "36.5u", "l": "36.5u"}              # cmim, about 2 pF on the driver's rail
 
 
 # Sizing runs
 # Everything below derives the design from the kit's models at each corner. Imports sit here so
-# that the design values stay at the top, and the circuit is imported inside functions because
-# it imports this module.
+# that the design values stay at the top. The circuit description imports this module, so the
+# decks include the committed schematic in netlists/ and never import the circuit.
 
 import math  # noqa: E402
 import os  # noqa: E402
@@ -107,6 +114,7 @@ KIT = "ihp-sg13g2"
 LIMITS = "signoff/correlator.limits.toml"
 CROSSINGS = "signoff/crossings.toml"
 DOCUMENT = "doc/sizing.rst"
+SCHEMATIC = "netlists/correlator.spice"
 GENERATOR = "designs/correlator/sizing.py"
 
 BOLTZMANN = 1.380649e-23
@@ -297,6 +305,18 @@ def finite(text, name, path):
 def echo(name, expression):
     """Control lines that print an expression as 'name = value'."""
     return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+
+
+def schematic():
+    """The committed correlator schematic, as a file for the run folder."""
+    path = os.path.join(ROOT, SCHEMATIC)
+    if not os.path.isfile(path):
+        raise SizingError(f"{SCHEMATIC} is missing; write it from the circuit description with make update-netlists")
+    with open(path) as handle:
+        text = handle.read()
+    if not re.search(r"^\.subckt correlator\s", text, re.MULTILINE | re.IGNORECASE):
+        raise SizingError(f"{SCHEMATIC} holds no correlator subcircuit; write it again with make update-netlists")
+    return {"correlator.spice": text}
 
 
 # Unit figures
@@ -553,11 +573,7 @@ class OperatingPoint:
 
 
 def operating_point(entry, case=None):
-    """Stage 1 at rest, from the correlator subcircuit that the circuit description writes."""
-    from designs.correlator.circuit import correlator
-    from gusset.views import spice
-
-    circuit = correlator()
+    """Stage 1 at rest, from the committed correlator schematic."""
     netlist = [
         ".include correlator.spice",
         f"Vdd vdd 0 {entry.vdd:g}",
@@ -574,23 +590,24 @@ def operating_point(entry, case=None):
     control += echo("supply_current", "-i(vdd)")
     for name, vector in DEVICES.items():
         control += echo(name, vector)
-    files = {"correlator.spice": spice(circuit, f"{GENERATOR} from designs/correlator/circuit.py")}
     log = simulate(case or f"op_{entry.name}", entry, f"Stage 1 operating point, corner {entry.name}", netlist,
-                   control, files=files)
+                   control, files=schematic())
     values = {name: log.value(name) for name in list(DEVICES) + ["supply_current"]}
     return OperatingPoint(entry, {node: log.value(node) for node in NODES}, **values)
 
 
 # Stage 2
-# With INT high the window switches join X to OUT, so the outputs show what a window integrates onto:
-# the transconductance from MID, the capacitance between the outputs, and the resistance that leaks.
+# With INT high and POL low the window switches join X to hold pair 1, so that pair shows what a window
+# integrates onto: the transconductance from MID, the capacitance across the pair, and the resistance
+# that leaks.
 
 HOLD_CONTROLS = [
     "Vdump dump 0 0",
     "Vpol pol 0 0",
     "Cloadp outp 0 50f",
     "Cloadn outn 0 50f",
-    "Xdut rfp rfn tp tn dump int pol outp outn ibias vdd 0 correlator",
+    "Vshare share 0 0",
+    "Xdut rfp rfn tp tn dump int pol share outp outn ibias vdd 0 correlator",
 ]
 STAGE2_PROBE = 100e6                 # Hz, well below 1 / tau1 and above the coupling corner
 PULSE_TARGET = 5e-3                  # V on C_h for each nominal pulse
@@ -624,17 +641,14 @@ class Stage2:
 
 def stage2(entry, case=None):
     """Window-open AC figures of stage 2 from two small decks."""
-    from designs.correlator.circuit import correlator
-    from gusset.views import spice
-
-    files = {"correlator.spice": spice(correlator(), f"{GENERATOR} from designs/correlator/circuit.py")}
+    files = schematic()
     common = [".include correlator.spice", f"Vdd vdd 0 {entry.vdd:g}", f"Ibias vdd ibias {BIAS_CURRENT:g}",
               "Rrfp rfp 0 50", "Rrfn rfn 0 50", "Rtp tp 0 50", "Rtn tn 0 50", "Vint int 0 1.2", *HOLD_CONTROLS]
 
-    # drive MID through large capacitors and short the outputs at AC
+    # drive MID through large capacitors and short pair 1 at AC
     drive = common + ["Cdrivep xdut.midp drivep 1", "Vdrivep drivep 0 dc 0 ac 0.5",
                       "Cdriven xdut.midn driven 1", "Vdriven driven 0 dc 0 ac -0.5",
-                      "Cshort outp short 1", "Vshort short outn 0"]
+                      "Cshort xdut.h1p short 1", "Vshort short xdut.h1n 0"]
     control = ["op"] + echo("reference", "v(xdut.vref)")
     control += [f"ac lin 1 {STAGE2_PROBE:g} {STAGE2_PROBE:g}"]
     control += echo("follower_gain", "real(v(xdut.b2p) - v(xdut.b2n))")
@@ -643,11 +657,11 @@ def stage2(entry, case=None):
     first = simulate(case or f"stage2_gm_{entry.name}", entry, f"Stage 2 transconductance, corner {entry.name}",
                      drive, control, files=files)
 
-    # push a current between the outputs
-    load = common + ["Iload outn outp dc 0 ac 1"]
+    # push a current across pair 1
+    load = common + ["Iload xdut.h1n xdut.h1p dc 0 ac 1"]
     control = [f"ac lin 1 {STAGE2_PROBE:g} {STAGE2_PROBE:g}"]
-    control += echo("conductance", "real(1 / (v(outp) - v(outn)))")
-    control += echo("susceptance", "imag(1 / (v(outp) - v(outn)))")
+    control += echo("conductance", "real(1 / (v(xdut.h1p) - v(xdut.h1n)))")
+    control += echo("susceptance", "imag(1 / (v(xdut.h1p) - v(xdut.h1n)))")
     second = simulate(f"{case or 'stage2'}_load_{entry.name}", entry, f"Stage 2 output, corner {entry.name}",
                       load, control, files=files)
 
@@ -679,12 +693,6 @@ def pulse_hold(result):
     return held * math.exp(-settle / result.stage2.leak_time)
 
 
-def shared_fraction(stage):
-    """Part of the held value that X, reset to its common mode, takes when a window opens."""
-    side = 2 * stage.capacitance
-    return max(side - HOLD_SIDE_CAPACITANCE, 0.0) / side
-
-
 def chopping_budget(result):
     """What a window pair leaves, in V at the output, for the budget's offset and disturbances."""
     from designs.correlator.benches import sequence
@@ -708,8 +716,6 @@ def chopping_budget(result):
         "unequal window lengths": rate * STAGE2_OFFSET * WINDOW_MATCH,
         "unequal injected charge": INJECTION_MISMATCH * injected / side * 2,
         "slow disturbance between the windows": rate * SLOW_STEP * decay * window,
-        "leak of window 1 during window 2": offset_window * window / stage.leak_time,
-        "window 1 shared with X as window 2 opens": offset_window * shared_fraction(stage),
         "offset of one window, for scale": offset_window,
     }
 
@@ -1044,10 +1050,10 @@ def stage2_section(results):
         "the lv nmos sinks return the current, and a CMFB sets X near the reference VREF. The window "
         "switches join X to OUTP and OUTN, where C_h (cap_cmim) sits on each output. Each stage 2 deck "
         "opens a window (INT high, POL and DUMP low) and measures at "
-        f"{STAGE2_PROBE / 1e6:g} MHz: the follower gain A_f from MID to the stage 2 bases, the short-circuit "
-        "current between the outputs per volt at MID, and the admittance between the outputs with the "
-        "bench's 50 fF a side. A window integrates at dV_out/dt = rate x v_MID, and the output resistance "
-        "leaks what it holds with the time constant R C.",
+        f"{STAGE2_PROBE / 1e6:g} MHz with INT high and POL low: the follower gain A_f from MID to the stage 2 "
+        "bases, the short-circuit current across hold pair 1 per volt at MID, and the admittance across "
+        "that pair. A window integrates at dV/dt = rate x v_MID onto its pair, and the output resistance "
+        "of X leaks what it holds with the time constant R C while the window is open.",
         "",
         "Q is the integral of G_m,RF v_rf times the quad's tanh switching by the template, over the "
         f"{RF_PULSE * 1e3:g} mVpp monopulse and the {TEMPLATE_PULSE * 1e3:g} mVpp template of tests/cases "
@@ -1065,8 +1071,8 @@ def stage2_section(results):
                      f"{stage.leak_time * 1e9:.2f}", f"{stage.rate * 1e-9:.1f}", f"{result.charge * 1e15:.2f}",
                      f"{result.charge * result.passives.load * 1e12:.3f}", f"{held * 1e3:.2f}",
                      "met" if held >= PULSE_TARGET else "missed"])
-    lines += list_table(["Corner", "A_f", "Transconductance from MID (mS)", "C between outputs (fF)",
-                         "R between outputs (kohm)", "Leak R C (ns)", "Rate (1/ns)", "Q (fC)", "R_L Q (mV ns)",
+    lines += list_table(["Corner", "A_f", "Transconductance from MID (mS)", "C across pair 1 (fF)",
+                         "R across pair 1 (kohm)", "Leak R C (ns)", "Rate (1/ns)", "Q (fC)", "R_L Q (mV ns)",
                          "Held pulse (mV)", f"{PULSE_TARGET * 1e3:g} mV target"], rows)
     missed = [result.corner.name for result in results if result.pulse_hold < PULSE_TARGET]
     lines += [
@@ -1076,15 +1082,15 @@ def stage2_section(results):
         "Chopping budget",
         "~~~~~~~~~~~~~~~",
         "",
-        "A reading integrates window 1 straight and window 2 crossed, so that every term that does not "
-        "follow the echo cancels on C_h. The table gives what remains for a stage 2 input offset of "
+        "A reading integrates window 1 straight onto pair 1 and window 2 crossed onto pair 2, and SHARE "
+        "joins both, so that every term that does not follow the echo cancels. The table gives what "
+        "remains on one pair for a stage 2 input offset of "
         f"{STAGE2_OFFSET * 1e3:g} mV, windows that differ by {WINDOW_MATCH * 1e12:g} ps, a "
         f"{INJECTION_MISMATCH * 100:g} % difference between the charge that the straight and the crossed "
         f"switches inject, and a {SLOW_STEP * 1e3:g} mV step at the stage 2 input after each template pulse "
         f"that decays with the {TEMPLATE_BIAS_OHMS:g} ohm template bias resistors and the coupling "
-        "capacitors. The last two rows are not in the plan's budget. Window 1's value leaks while window 2 "
-        "integrates, and X, held at its common mode between the windows, takes part of it when window 2 "
-        "opens. Both leave a fraction of one window's offset on C_h.",
+        "capacitors. Each pair is isolated once its window closes, so neither its leak nor X's reset "
+        "level enters the budget as long as both windows open from the same state.",
         "",
     ]
     budgets = {result.corner.name: chopping_budget(result) for result in results}

@@ -13,13 +13,17 @@ GENERATOR = "designs/correlator/benches/decks.py"
 PULSE_FILE = "tests/cases/monopulse_pulse.pwl"
 TEMPLATE_FILE = "tests/cases/monopulse_template.pwl"
 HIGH = 1.2
-STEP = "0.5p"
+# 1 ps where make step-check found every figure unchanged against 0.5 ps
+STEP = "1p"
+LOAD = "50f"
+LOAD_STEP = 10e-15
 STOP_MARGIN = 0.1e-9
 STRESS_LENGTH = 10e-9
 STRESS_FREQUENCY = 25e9
 STRESS_TEMPLATE = 800 / 700
 PSRR_FREQUENCY = 100e6
-PROBES = ("v(rfp) v(rfn) v(tp) v(tn) v(vdd) v(int) v(dump) v(pol) v(outp) v(outn) "
+PROBES = ("v(rfp) v(rfn) v(tp) v(tn) v(vdd) v(int) v(dump) v(pol) v(share) v(outp) v(outn) "
+          "v(xdut.h1p) v(xdut.h1n) v(xdut.h2p) v(xdut.h2n) v(xdut.rail) "
           "v(xdut.midp) v(xdut.midn) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.shiftp) v(xdut.shiftn) "
           "v(xdut.followc) v(xdut.biasd) v(xdut.biasr) v(xdut.biasf) v(xdut.ngate) v(xdut.b2p) v(xdut.b2n) "
           "v(xdut.vb2d) v(xdut.c2p) v(xdut.c2n) v(xdut.e2p) v(xdut.e2n) v(xdut.s2tail) v(xdut.xp) v(xdut.xn) "
@@ -31,16 +35,17 @@ def nanoseconds(value):
 
 
 def pwl(name, node, edges):
-    """A 0/1.2 V control from (rise, fall) pairs, each edge EDGE long."""
+    """A 0/1.2 V control from (rise, fall) pairs, each edge EDGE long; a fall of None stays high."""
     points = ["0 0"]
     for rise, fall in edges:
-        points += [f"{nanoseconds(rise)} 0", f"{nanoseconds(rise + sequence.EDGE)} {HIGH}",
-                   f"{nanoseconds(fall)} {HIGH}", f"{nanoseconds(fall + sequence.EDGE)} 0"]
+        points += [f"{nanoseconds(rise)} 0", f"{nanoseconds(rise + sequence.EDGE)} {HIGH}"]
+        if fall is not None:
+            points += [f"{nanoseconds(fall)} {HIGH}", f"{nanoseconds(fall + sequence.EDGE)} 0"]
     return f"V{name} {node} 0 pwl({' '.join(points)})"
 
 
 def controls(starts, dumps=(), windows=()):
-    """DUMP, INT and POL for readings that start at starts, with extra (rise, fall) pulses."""
+    """DUMP, INT, POL and SHARE for readings that start at starts, with extra (rise, fall) pulses."""
     dump, window, polarity = list(dumps), list(windows), []
     for start in starts:
         dump.append((start, start + sequence.DUMP_LENGTH))
@@ -49,7 +54,15 @@ def controls(starts, dumps=(), windows=()):
 
         # POL moves only while INT is low
         polarity.append((first[1] + sequence.POLARITY_DELAY, second[1] + sequence.POLARITY_DELAY))
-    return [pwl("dump", "dump", sorted(dump)), pwl("int", "int", sorted(window)), pwl("pol", "pol", polarity)]
+
+    # SHARE from just after window 2 until just before the next DUMP
+    share = []
+    for start in starts:
+        rise = sequence.share(start)
+        later = [dump_rise for dump_rise, _ in dump if dump_rise > rise]
+        share.append((rise, min(later) - sequence.SHARE_TO_DUMP if later else None))
+    return [pwl("dump", "dump", sorted(dump)), pwl("int", "int", sorted(window)), pwl("pol", "pol", polarity),
+            pwl("share", "share", share)]
 
 
 def train(name, file, occurrences):
@@ -93,9 +106,9 @@ def reading_trains(starts, root):
 
 BENCH = """Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Cloadp outp 0 50f
-Cloadn outn 0 50f
-Xdut rfp rfn tp tn dump int pol outp outn ibias vdd 0 correlator"""
+Cloadp outp 0 {cload}
+Cloadn outn 0 {cload}
+Xdut rfp rfn tp tn dump int pol share outp outn ibias vdd 0 correlator"""
 
 CONTROL = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"set probes = ( {PROBES} )"]
 
@@ -107,7 +120,8 @@ def header(title, about):
 def readings_deck(title, about, starts, runs, stop, dumps=(), windows=(), extra=()):
     """Transients of readings at starts; each run is (file, {parameter: value}[, stop]) for the scales."""
     names = [f"rf{index}" for index in range(len(starts))] + [f"t{index}" for index in range(len(starts))]
-    lines = header(title, about) + ["", ".param " + " ".join(f"{name}=0" for name in names), ""]
+    lines = header(title, about) + ["", ".param " + " ".join(f"{name}=0" for name in names),
+                                    f".param cload={LOAD}", ""]
     lines += BENCH.splitlines() + [""]
     trains, rf, template = reading_trains(starts, "$ROOT")
     lines += ["* unit trains: RF inverted in window 2, template unchanged"] + trains + [""]
@@ -125,6 +139,8 @@ def readings_deck(title, about, starts, runs, stop, dumps=(), windows=(), extra=
         lines.append("")
         for name in names:
             lines.append(f"alterparam {name}={values.get(name, 0)}")
+        if "cload" in values:
+            lines.append(f"alterparam cload={values['cload']}")
         end = until[0] if until else stop
         lines += ["reset", f"tran {STEP} {nanoseconds(end)} 0 {STEP}", f"wrdata {file} $probes i(vdd)"]
         if index < len(runs) - 1:
@@ -137,17 +153,39 @@ def pulse_deck():
     runs = [("pulse_run.txt", {"rf0": 1, "t0": 1}), ("pulse_self.txt", {"t0": 1})]
     about = ["* One reading with the 2 mVpp monopulse and the 700 mVpp template, then the template alone."]
     return readings_deck("Correlator pulse over template self-mixing", about, [start], runs,
-                         sequence.close(start) + STOP_MARGIN)
+                         sequence.valid(start) + STOP_MARGIN)
+
+
+def pulse_load_deck():
+    start = sequence.READING_START
+    runs = []
+    for sense, tag in ((-1, "light"), (1, "heavy")):
+        load = f"{(50e-15 + sense * LOAD_STEP) * 1e15:g}f"
+        runs += [(f"pulse_run_{tag}.txt", {"rf0": 1, "t0": 1, "cload": load}),
+                 (f"pulse_self_{tag}.txt", {"t0": 1, "cload": load})]
+    about = ["* The pulse bench with the pin load 10 fF lighter and then 10 fF heavier on each side."]
+    return readings_deck("Correlator pulse with the pin load moved", about, [start], runs,
+                         sequence.valid(start) + STOP_MARGIN)
+
+
+def mismatch_deck():
+    first = sequence.READING_START
+    second = first + sequence.close() + sequence.FOLLOWED_HOLD
+    end = sequence.valid(second) + sequence.HOLD_LENGTH
+    runs = [("mismatch.txt", {"t0": 1, "rf1": 1, "t1": 1})]
+    about = ["* One transient for each mismatch sample: a reading with the template alone, then a reading",
+             "* with the monopulse and its whole hold."]
+    return readings_deck("Correlator readings under mismatch", about, [first, second], runs, end + STOP_MARGIN)
 
 
 def hold_deck():
     first = sequence.READING_START
     second = first + sequence.close() + sequence.FOLLOWED_HOLD
-    tail_dump = sequence.close(second) + sequence.HOLD_LENGTH
+    tail_dump = sequence.valid(second) + sequence.HOLD_LENGTH + sequence.SHARE_TO_DUMP
     runs = [("hold_run.txt", {"rf0": -1, "t0": 1, "rf1": 1, "t1": 1}),
-            ("hold_fresh.txt", {"rf0": 1, "t0": 1}, sequence.close(first) + STOP_MARGIN)]
+            ("hold_fresh.txt", {"rf0": 1, "t0": 1}, sequence.valid(first) + STOP_MARGIN)]
     about = ["* Reading A with the monopulse inverted, its hold and dump, then reading B with the monopulse,",
-             "* its hold and DUMP again; then reading B alone from the operating point, up to its close."]
+             "* its hold and DUMP again; then reading B alone from the operating point, up to its valid output."]
     return readings_deck("Correlator hold", about, [first, second], runs,
                          tail_dump + sequence.RESIDUE_DELAY + STOP_MARGIN,
                          dumps=[(tail_dump, tail_dump + sequence.DUMP_LENGTH)])
@@ -157,10 +195,10 @@ def carry_deck():
     first = sequence.READING_START
     second = first + sequence.close() + sequence.FOLLOWED_HOLD
     runs = [("carry_run.txt", {"rf0": 10, "t0": 1, "rf1": 1, "t1": 1}),
-            ("carry_fresh.txt", {"rf0": 1, "t0": 1}, sequence.close(first) + STOP_MARGIN)]
+            ("carry_fresh.txt", {"rf0": 1, "t0": 1}, sequence.valid(first) + STOP_MARGIN)]
     about = ["* Reading A at 20 mVpp, then reading B at 2 mVpp; then reading B alone from the operating point."]
     return readings_deck("Correlator carry-over", about, [first, second], runs,
-                         sequence.close(second) + STOP_MARGIN)
+                         sequence.valid(second) + STOP_MARGIN)
 
 
 def current_deck():
@@ -186,7 +224,7 @@ def stress_deck():
     about = ["* Template 800 mVpp and RF 20 mVpp at 25 GHz in phase with INT high for 10 ns,",
              "* then three readings with the largest monopulses."]
     return readings_deck("Correlator stress", about, starts, runs,
-                         sequence.close(starts[-1]) + sequence.HOLD_LENGTH, windows=[burst], extra=extra)
+                         sequence.valid(starts[-1]) + sequence.HOLD_LENGTH, windows=[burst], extra=extra)
 
 
 def psrr_deck():
@@ -195,14 +233,14 @@ def psrr_deck():
         "* A 1 F capacitor in series with a 0 V source shorts XP to XN at 100 MHz only and reads",
         "* the differential current that the VDD ripple drives out of XP."])
     lines += ["", "Vdd vdd 0 dc {vdd} ac 1", "Ibias vdd ibias 50u", "Cloadp outp 0 50f", "Cloadn outn 0 50f",
-              "Xdut rfp rfn tp tn dump int pol outp outn ibias vdd 0 correlator",
+              "Xdut rfp rfn tp tn dump int pol share outp outn ibias vdd 0 correlator",
               "Rrfp rfp 0 50", "Rrfn rfn 0 50", "Rtp tp 0 50", "Rtn tn 0 50",
-              "Vdump dump 0 0", "Vint int 0 0", "Vpol pol 0 0", "",
+              "Vdump dump 0 0", "Vint int 0 0", "Vpol pol 0 0", "Vshare share 0 0", "",
               "* differential short at X, open at DC",
               "Cshort xdut.xp xshort 1", "Vshort xshort xdut.xn 0", "",
               "* With a window open these inductors take the offset current to VREF at DC, so that the",
               "* outputs rest at their common mode, and they are open at 100 MHz.",
-              "Lrestp outp xdut.vref 1", "Lrestn outn xdut.vref 1", "",
+              "Lrestp xdut.h1p xdut.vref 1", "Lrestn xdut.h1n xdut.vref 1", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"ac lin 1 {PSRR_FREQUENCY:g} {PSRR_FREQUENCY:g}",
               "let ix_re = real(i(vshort))", "let ix_im = imag(i(vshort))",
@@ -215,8 +253,8 @@ def psrr_deck():
     return lines
 
 
-DECKS = {"pulse": pulse_deck, "hold": hold_deck, "carry": carry_deck, "current": current_deck,
-         "stress": stress_deck, "psrr": psrr_deck}
+DECKS = {"pulse": pulse_deck, "pulse_load": pulse_load_deck, "mismatch": mismatch_deck, "hold": hold_deck,
+         "carry": carry_deck, "current": current_deck, "stress": stress_deck, "psrr": psrr_deck}
 
 
 def main():

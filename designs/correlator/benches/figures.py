@@ -10,6 +10,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 sys.path.insert(0, ROOT)
 
+from designs.correlator import sizing  # noqa: E402
+from designs.correlator.benches import readings  # noqa: E402
+from designs.correlator.benches.tables import mean, read_wrdata, table_lines  # noqa: E402, F401
 from designs.correlator.circuit import correlator  # noqa: E402
 from gusset import measure  # noqa: E402
 
@@ -28,48 +31,6 @@ FILES = {
 }
 
 
-def table_lines(path):
-    """The fields of every non-empty line of a text table; a missing or empty file fails."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise measure.MeasureError(f"{path} is empty")
-    return lines
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file, keyed by the names in its header."""
-    lines = table_lines(path)
-    names = lines[0]
-    if len(set(names)) != len(names):
-        raise measure.MeasureError(f"{path}: the header repeats a name")
-    if "time" not in names:
-        raise measure.MeasureError(f"{path}: the header has no time column")
-    if len(lines) < 3:
-        raise measure.MeasureError(f"{path} holds fewer than two rows of data")
-
-    # Parse every row, rejecting short rows and non-finite numbers
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise measure.MeasureError(f"{path} line {number}: {len(fields)} values under {len(names)} names")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise measure.MeasureError(f"{path} line {number}: a value is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise measure.MeasureError(f"{path} line {number}: a value is not finite")
-        rows.append(values)
-    columns = dict(zip(names, np.array(rows).T))
-
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise measure.MeasureError(f"{path}: time does not increase on every row")
-    return columns
-
-
 def window(columns, frequency):
     """The last PERIODS periods of frequency before the end of the run."""
     time = columns["time"]
@@ -84,10 +45,6 @@ def window(columns, frequency):
     inside = time > start
     return {name: np.concatenate([[np.interp(start, time, values)], values[inside]])
             for name, values in columns.items()}
-
-
-def mean(time, values):
-    return np.trapezoid(values, time) / (time[-1] - time[0])
 
 
 def amplitude(time, values, frequency):
@@ -173,17 +130,15 @@ def stress(tables, circuit):
 
 
 def reading_figures():
-    # readings imports this module, so it is imported here
-    from designs.correlator import sizing
-    from designs.correlator.benches import readings
-    side = sizing.HOLD_SIDE_CAPACITANCE
-    return readings, {"hold": readings.hold, "carry": readings.carry, "pulse": readings.pulse,
+    hold, load = sizing.HOLD_CAPACITANCE, sizing.LOAD_BENCH_CAPACITANCE
+    return {"hold": readings.hold, "carry": readings.carry, "pulse": readings.pulse,
+            "pulse_load": readings.pulse_load, "mismatch": readings.mismatch,
                       "current": readings.current, "stress": lambda tables: {},
-                      "psrr": lambda tables: readings.psrr(tables, side)}
+                      "psrr": lambda tables: readings.psrr(tables, hold, load)}
 
 
 def figures(bench, folder, circuit):
-    readings, reading_benches = reading_figures()
+    reading_benches = reading_figures()
     benches = {"gain": gain, "iso": isolation, "two_tone": two_tone, **reading_benches}
     files = {**FILES, **readings.FILES, "stress": ["stress.txt"]}
     if bench not in benches:
@@ -193,9 +148,7 @@ def figures(bench, folder, circuit):
     if bench == "psrr":
         found = benches[bench]({"psrr_ac.txt": readings.read_ac(os.path.join(folder, "psrr_ac.txt"))})
         window = benches[bench]({"psrr_ac.txt": readings.read_ac(os.path.join(folder, "psrr_window.txt"))})
-        found.update({"psrr_window_db": window["psrr_db"], "ripple_window_ua": window["ripple_current_ua"],
-                      "error_window_mv_per_v": window["error_mv_per_v"]})
-        return found
+        return readings.psrr_worst(found, window)
     tables = {name: read_wrdata(os.path.join(folder, name)) for name in files[bench]}
     found = benches[bench](tables)
     found.update(stress(tables.values(), circuit))
@@ -204,7 +157,7 @@ def figures(bench, folder, circuit):
 
 def main():
     if len(sys.argv) != 2:
-        raise SystemExit("usage: figures.py gain|iso|two_tone|pulse|hold|carry|current|stress|psrr")
+        raise SystemExit("usage: figures.py gain|iso|two_tone|pulse|pulse_load|mismatch|hold|carry|current|stress|psrr")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR must be set")

@@ -25,54 +25,55 @@ Rrn rf_n rfn 50
 Vdump dump 0 0
 Vint int 0 0
 Vpol pol 0 0
+Vshare share 0 0
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 
-Xdut rfp rfn tp tn dump int pol outp outn ibias vdd 0 correlator
+Xdut rfp rfn tp tn dump int pol share outp outn ibias vdd 0 correlator
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(rfp) v(rfn) v(tp) v(tn) v(vdd) v(int) v(dump) v(pol) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.shiftp) v(xdut.shiftn) v(xdut.followc) v(xdut.biasd) v(xdut.biasr) v(xdut.biasf) v(xdut.ngate) v(xdut.b2p) v(xdut.b2n) v(xdut.vb2d) v(xdut.c2p) v(xdut.c2n) v(xdut.e2p) v(xdut.e2n) v(xdut.s2tail) v(xdut.xp) v(xdut.xn) v(xdut.cmg) v(xdut.cmta) v(xdut.cmtb) v(xdut.vref) v(xdut.gs) v(xdut.gx) v(xdut.intb) )
+set probes = ( v(rfp) v(rfn) v(tp) v(tn) v(vdd) v(int) v(dump) v(pol) v(share) v(outp) v(outn) v(xdut.h1p) v(xdut.h1n) v(xdut.h2p) v(xdut.h2n) v(xdut.rail) v(xdut.midp) v(xdut.midn) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.shiftp) v(xdut.shiftn) v(xdut.followc) v(xdut.biasd) v(xdut.biasr) v(xdut.biasf) v(xdut.ngate) v(xdut.b2p) v(xdut.b2n) v(xdut.vb2d) v(xdut.c2p) v(xdut.c2n) v(xdut.e2p) v(xdut.e2n) v(xdut.s2tail) v(xdut.xp) v(xdut.xn) v(xdut.cmg) v(xdut.cmta) v(xdut.cmtb) v(xdut.vref) v(xdut.gs) v(xdut.gx) v(xdut.intb) )
 
 * each frequency in phase and in antiphase, 5 ns each
 alterparam frequency=22e9
 alterparam polarity=1
 reset
-tran 0.5p 5n 0 0.5p
+tran 1p 5n 0 1p
 wrdata gain_22g_in.txt $probes
 destroy all
 
 alterparam polarity=-1
 reset
-tran 0.5p 5n 0 0.5p
+tran 1p 5n 0 1p
 wrdata gain_22g_anti.txt $probes
 destroy all
 
 alterparam frequency=25e9
 alterparam polarity=1
 reset
-tran 0.5p 5n 0 0.5p
+tran 1p 5n 0 1p
 wrdata gain_25g_in.txt $probes
 destroy all
 
 alterparam polarity=-1
 reset
-tran 0.5p 5n 0 0.5p
+tran 1p 5n 0 1p
 wrdata gain_25g_anti.txt $probes
 destroy all
 
 alterparam frequency=29e9
 alterparam polarity=1
 reset
-tran 0.5p 5n 0 0.5p
+tran 1p 5n 0 1p
 wrdata gain_29g_in.txt $probes
 destroy all
 
 alterparam polarity=-1
 reset
-tran 0.5p 5n 0 0.5p
+tran 1p 5n 0 1p
 wrdata gain_29g_anti.txt $probes
 .endc
 .end

@@ -4,17 +4,45 @@ gusset is a Python library on klayout.db that lays out analog blocks on IHP SG13
 
 Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the primitives (the HBT quad and pair, current mirrors, rppd and cap_cmim arrays, and the guard rings) and the multiplier core (the quad over the pair) through DRC, LVS and extraction. The whole correlator (stage 1, and the windowed Gm-C hold of stage 2) exists as a schematic, sized by `designs/correlator/sizing.py`, and every row of its specification is measured on that schematic at the four corners. The correlator's layout is not built yet, and every row of its specification that is not met after extraction stands in `signoff/pending`.
 
+## Getting started
+
+The tools of the Tools table below must be on the machine, and `PDK_ROOT` must name the folder that holds ihp-sg13g2. From the project's root, two commands then create a virtual environment in .venv and install the package with its test extra into it:
+
+```
+python3 -m venv .venv
+.venv/bin/python -m pip install -e ".[test]"
+```
+
+The venv keeps the install away from a system Python that is externally managed (PEP 668). On Debian and Ubuntu the venv module comes in the python3-venv package. You do not need to activate the venv. Wherever .venv exists, the Makefile runs .venv/bin/python and puts .venv/bin first on PATH, so that the bench scripts that signoff starts as python3 find numpy.
+
+To build every layout and netlist and sign off every configuration, run:
+
+```
+make
+```
+
+To run the tests, run:
+
+```
+make test
+```
+
+`make test` runs the ring check, then every signoff configuration, then pytest. The sizing tests compare their formulas with the gain and pulse figures at tt of the correlator's signoff run in build/signoff/correlator, and they fail when that run is missing. You can point them at a run in another folder with the environment variable `CORRELATOR_RUN`. CI (`.ci/run`) makes the same venv and runs `make test`.
+
 ## Commands
 
 | Command | What it does |
 | --- | --- |
 | `make` | Builds every layout (into build/gds) and netlist (into build/netlists) from source, then runs `signoff run` on each configuration in signoff/ |
-| `make test` | Runs the pytest tests, the ring check, then every signoff configuration |
+| `make test` | Runs the ring check, every signoff configuration, then the pytest tests |
 | `make ring-check` | Builds every layout and checks each guard ring in it for a closed loop, enclosed devices and contact spacing; any gap fails |
 | `make rate` | Extracts multiplier_core and times one 5 ns transient of it and of the stage 1 schematic, for the Simulation rate page in doc/ |
 | `make sizing` | Runs the sizing derivations with the kit's models at every corner and crossing and writes doc/sizing.rst |
 | `make crossings` | Runs every correlator bench on the schematic at the crossings of signoff/crossings.toml, outside CI, for the Crossings page in doc/ |
-| `make decks` | Writes the reading benches (pulse, hold, carry, current, stress, psrr) from the reading sequence |
+| `make decks` | Writes the reading benches (pulse, pulse_load, mismatch, hold, carry, current, stress, psrr) from the reading sequence |
+| `make step-check` | Runs every transient bench at tt, at slow and on three mismatch samples at a 0.5 ps and a 1 ps maximum step and compares each figure, outside CI |
+| `make psrr-attribution` | Runs the psrr bench over the 30 mismatch samples with the kit's mismatch on for one device group at a time, outside CI |
+| `make load-study` | Runs the pulse bench with the pin load moved by 10 fF each way over the 30 mismatch samples, outside CI |
 | `make monopulse` | Writes the band-passed monopulse and template files into tests/cases/ |
 | `make review-runs` | Runs the ngspice studies of the Review runs page in doc/ |
 | `make update-netlists` | Copies freshly written schematics over the committed ones in netlists/ |
@@ -31,7 +59,7 @@ The project needs these tools on the machine. None of them is in the repository.
 | KLayout 0.30 with the IHP SG13G2 PDK | Layout generation with the SG13_dev PCells | `klayout` on PATH; the kit from `$PDK_ROOT/ihp-sg13g2`, with `KLAYOUT_PATH` set by the Makefile to its klayout folder |
 | ngspice | The benches and the rate measurement, with the kit's `.spiceinit` | On PATH; models from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
 | Magic and netgen | Extraction and LVS, run by `signoff` only | On PATH |
-| Python 3.11 with klayout, numpy and scipy | The library, the netlist writer, the monopulse filter and the tests | `python3`; `pip install -e ".[test]"` installs them and adds pytest |
+| Python 3.11 with klayout, numpy and scipy | The library, the netlist writer, the monopulse filter and the tests | `python3`; Getting started installs them with pytest in .venv |
 
 `signoff` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -100,33 +128,35 @@ Each failure is printed with the cell and the coordinates of the gap, and any fa
 
 The cell `correlator` holds the whole schematic, still without a layout. RF and template enter through 2 pF cap_cmim series capacitors and are biased on chip from a replica stack (two diode-connected npn13G2 units with rppd drops) that is fed from IBIAS through an hv pmos mirror, so that the bias levels move with V_BE. The quad switches a 2 mA tail (sg13_lv_nmos) between two 400 ohm rppd loads, a cap_cmim C_int of 0.1 pF across MIDP and MIDN filters the 50 GHz product, and npn13G2 emitter followers with sg13_hv_nmos sinks shift the output down to SHIFTP and SHIFTN.
 
-Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the stage 1 offset (tens of millivolts at MID under mismatch) never reaches it, into an npn13G2 pair with 200 ohm rppd degeneration. Its hv pmos mirrors source the outputs XP and XN three to one, lv nmos sinks return the current, and a CMFB of two lv pmos pairs holds X at the reference VREF (about 0.5 V, from an hv pmos source into an rppd). While INT is high the window switches join X to OUTP and OUTN, straight with POL low and crossed with POL high, and each output carries a 0.1 pF C_h (cap_cmim) to VSS. While INT is low, thick-oxide reset switches, whose gate swings to VDD, hold X at VREF, and DUMP ties both outputs to VREF. The window gates are logic supplied from INT itself, so that no gate leaves the 1.2 V class. Every value comes from `designs/correlator/sizing.py`, and the Sizing page in doc/ gives the operating point and stage 2 at every corner.
+Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the stage 1 offset (tens of millivolts at MID under mismatch) never reaches it, into an npn13G2 pair with 200 ohm rppd degeneration. Its hv pmos mirrors source the nodes XP and XN three to one, lv nmos sinks return the current, and a CMFB of two lv pmos pairs holds X at the reference VREF (about 0.45 V, from an hv pmos source into an rppd). Two hold pairs of 0.1 pF cap_cmim, H1 and H2, are drawn alike. While INT is high and POL low the window switches join X straight to H1, and while INT and POL are high crossed to H2. SHARE then joins H1P and H2P to OUTP and H1N and H2N to OUTN. While INT is low, thick-oxide reset switches hold X at VREF, and an hv pmos switch ties the two stage 2 bases together, so that both windows open from the same state. The reset gate is driven from a rail two diodes above VSS, so that it rises within 0.1 ns of INT falling and carries no supply ripple. DUMP ties every hold node and both outputs to VREF, each through its own switch. The window gates are logic supplied from INT itself, so that no gate leaves the 1.2 V class. Every value comes from `designs/correlator/sizing.py`, and the Sizing page in doc/ gives the operating point and stage 2 at every corner.
 
 | Port | Direction | Notes |
 | --- | --- | --- |
 | RFP, RFN | input | AC coupled, 2 mVpp differential nominal, up to 20 mVpp |
 | TP, TN | input | AC coupled, 700 mVpp differential nominal, up to 800 mVpp |
-| DUMP | input | 1.2 V CMOS; high clears C_h; never high together with INT |
+| DUMP | input | 1.2 V CMOS; high clears both hold pairs and the outputs; never high together with INT or SHARE |
 | INT | input | 1.2 V CMOS; high opens a window |
-| POL | input | 1.2 V CMOS; high crosses the window switches; changes only while INT is low |
-| OUTP, OUTN | output | Held correlation, about 0.5 V common mode; positive OUTP - OUTN for a correlated pulse |
+| POL | input | 1.2 V CMOS; low selects hold pair 1, high hold pair 2 through the crossed switches; changes only while INT is low |
+| SHARE | input | 1.2 V CMOS; high joins both hold pairs to the outputs after window 2; never high together with INT or DUMP |
+| OUTP, OUTN | output | Held correlation, about 0.45 V common mode; positive OUTP - OUTN for a correlated pulse; valid from t_v |
 | IBIAS | input | 50 uA into the pin |
 | VDD, VSS | supply | 2.5 V +-5 %; VSS is also the substrate |
 
-A reading is DUMP for 1 ns, window 1 (INT high, POL low), 1 ns with INT low, window 2 (INT high, POL high) and the hold. Each window is 1.4 ns, opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends. A reading that another follows holds 0.5 ns before the next DUMP. The numbers live in `designs/correlator/benches/sequence.py`, and `designs/correlator/benches/decks.py` writes the reading benches from them. `designs/correlator/monopulse.py` writes the 22-29 GHz monopulse into tests/cases/.
+A reading is DUMP for 1 ns, window 1 (INT high, POL low), 1 ns with INT low, window 2 (INT high, POL high), SHARE and the hold. Each window is 1.4 ns, opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends. SHARE rises 0.1 ns after INT falls at the end of window 2 (t_c), and the output is valid at t_v = t_c + 0.3 ns. SHARE falls 0.1 ns before the next DUMP rises. A reading that another follows has its next DUMP 0.5 ns after t_c. The numbers live in `designs/correlator/benches/sequence.py`, and `designs/correlator/benches/decks.py` writes the reading benches from them. `designs/correlator/monopulse.py` writes the 22-29 GHz monopulse into tests/cases/.
 
-The benches in `designs/correlator/benches/` drive every input from 50 ohm a side, load each output with 50 fF and start from the operating point with INT, DUMP and POL low. Each deck writes its waveforms with `wrdata`, and `figures.py` turns them into the printed figures.
+The benches in `designs/correlator/benches/` drive every input from 50 ohm a side, load each output with 50 fF and start from the operating point with INT, DUMP, POL and SHARE low. Transients use a 1 ps maximum step, except two_tone at 0.5 ps (`make step-check`, Stage 2 page). Each deck writes its waveforms with `wrdata`, and `figures.py` turns them into the printed figures.
 
 | Bench | Figures | What it runs |
 | --- | --- | --- |
 | gain | gain_22g_db, gain_25g_db, gain_29g_db, delta_22g_db, delta_29g_db | 5 ns at each frequency, RF in phase and in antiphase with the template; the DC of MIDP - MIDN over the last 40 periods, taken in the polarity of a correct multiplier and floored at -120 dB |
 | iso | isolation_db | Template alone; the 25 GHz amplitude at TP, TN over that at RFP, RFN |
 | two_tone | spur_rejection_db | Both inputs 25 GHz at 40 mVpp; the DC bin over the larger of the 25 and 75 GHz bins |
-| pulse | pulse_over_self_db, window_over_self_db | One reading with the monopulse and the template, then the template alone; the held output at the end of the reading (and of window 1 alone), signed |
-| hold | hold_ratio, dump_residue_pct | Reading A inverted, reading B, then a fresh run with reading A at zero; the smallest signed output over 2.3 ns from the moment INT falls over the fresh value just before it falls, and the output 0.5 ns after DUMP rises again |
+| pulse | pulse_over_self_db, window_over_self_db, x_step_self_mv | One reading with the monopulse and the template, then the template alone; the output at t_v, signed, pair 1 alone just before SHARE, and X at the opening of each window |
+| mismatch | pulse_over_self_db, hold_ratio | One transient a mismatch sample: the template-alone reading, then the monopulse reading and its 2.3 ns hold from t_v |
+| hold | hold_ratio, dump_residue_pct | Reading A inverted, reading B, then a fresh run with reading A at zero; the smallest signed output over 2.3 ns from t_v over the fresh value at t_v, and the output 0.5 ns after DUMP rises again |
 | carry | carry_over_pct | Reading A at 20 mVpp before a nominal reading B, against reading B after a reading A at zero |
 | current | idd_ma | VDD and IBIAS together: the larger of the operating point and the average over one reading |
 | stress | vce_max_v, lv_vmax_v | 800 mVpp template and 20 mVpp RF at 25 GHz with INT high for 10 ns, then three readings with the largest pulses |
-| psrr | psrr_db | AC at the INT-low operating point; the differential 100 MHz current out of XP (X shorted at AC), integrated over both windows with POL's signs at the worst ripple phase |
+| psrr | psrr_db | AC at the INT-low operating point and with a window open; the differential 100 MHz current out of XP (X shorted at AC), integrated onto each pair with POL's signs and shared onto the outputs, at the worst ripple phase; the worse of the two states |
 
 Every transient bench also prints vce_max_v, the largest V_CE of any npn13G2, and lv_vmax_v, the largest voltage across any thin-oxide MOS terminal pair. On the schematic the circuit is exactly symmetric, so the isolation figure and the template-alone reading only show that no common-mode leak turns differential. They mean something after extraction or under mismatch, and the pulse_mismatch, hold_mismatch and psrr_100m rows run 30 fixed-seed samples. The Stage 2 page in doc/ gives the results and what limits the chopping.
