@@ -71,17 +71,20 @@ monopulse:
 CROSSINGS := slow_cold fast_hot_low lowest_gain passives_slow_mos_fast passives_fast_mos_slow
 CROSSING_BENCHES := gain iso two_tone pulse mismatch hold carry current stress psrr
 
-# tee hides the exit code of signoff from sh, so it is kept in a file beside the output
+# Every corner runs even after one fails, so that a failure at one crossing hides none of
+# the others. tee hides the exit code of signoff from sh, so it is kept in a file.
 crossings: netlists
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
 		command="signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 -j 1 --out build/signoff/crossings.$$corner"; \
 		echo "== $$command"; \
 		start=$$(date +%s); \
 		{ $$command; echo $$? > build/crossings/$$corner.rc; } | tee build/crossings/$$corner.txt; \
-		[ "$$(cat build/crossings/$$corner.rc)" = 0 ] || exit 1; \
+		[ "$$(cat build/crossings/$$corner.rc)" = 0 ] || failed="$$failed $$corner"; \
 		echo "== $$corner: $$(( $$(date +%s) - start )) s"; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "== crossings failed:$$failed"; exit 1; fi
 
 # outside CI: the pulse bench with the pin load 10 fF lighter and heavier, over 30 mismatch samples
 .PHONY: load-study

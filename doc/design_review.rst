@@ -219,14 +219,52 @@ The primitives of step 4 found the cases below, the first in the kit's DRC deck 
      - Extraction adds about 38 ohm to each 400 ohm load of rppd_array (437.2 ohm at tt against 399.2 ohm on the schematic), most of it in the 9 ohm via cuts that 1 mA needs.
      - Moves the stage 1 gain and levels
      - Open. The correlator's layout must size the loads for their wiring, or join them in fewer via levels.
-     - Step 5, the correlator's layout and its extracted rows.
+     - Steps 6 and 7: sizing takes the extracted values, and the correlator's layout runs its extracted rows.
    * - DR30
      - Built from four 4u units with its wiring to Metal4, a hold capacitor (cmim_hold) reads 114.6 fF at tt after extraction against 98.6 fF on the schematic, and its extracted netlist holds 6.3 fF between its two groups.
      - Moves the held pulse and the hold time constant
      - Open. The hold capacitors of the correlator's layout must be sized with their wiring.
-     - Step 5, the correlator's layout and its extracted rows.
+     - Steps 6 and 7: sizing takes the extracted values, and the correlator's layout runs its extracted rows.
    * - DR31
      - In mirror_n_x9 the reference fingers sit at the ends of a 76 um row, and the curvature of the source rail's potential gives each output 0.13 % less current at fast.
      - Within the mirror_ratio row (0.5 %)
      - A 2 um rail in Metal1 and Metal2. A larger ratio or current needs a wider rail or the reference spread through the row.
      - The mirror_ratio row in ``signoff run signoff/primitives.toml``.
+
+Review of plan v5
+-----------------
+
+The review of plan v5 (Design review of the architecture, DR32 to DR39) changed stage 2 before step 5 was built. The table names what covers each case in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Case
+     - Covered by
+   * - DR32
+     - One C_h could not hold window 1 while window 2 integrated.
+     - Two hold pairs and SHARE in designs/correlator/circuit.py, tests/test_circuit.py (pairs, share and dump switches), and the hold_mismatch and pulse_mismatch rows of ``signoff run signoff/correlator.toml``. hold_mismatch is met; pulse_mismatch is missed (Stage 2 page).
+   * - DR33
+     - The supply reaches X under mismatch.
+     - ``make psrr-attribution`` and its table on the Stage 2 page, the NGATE gate capacitor, and the psrr_100m row over 30 samples (missed, 16.3 dB worst).
+   * - DR34
+     - CI could not take the extracted correlator.
+     - The sizing tests read the signoff run (tests/test_sizing.py), the mismatch deck, the 1 ps step from ``make step-check``, and the CI times on the Simulation rate page.
+   * - DR35
+     - X was not at its reset level when window 2 opened.
+     - The reset driver from the clamped rail, the x_step_self_mv and x_step_pulse_mv figures of the pulse and mismatch benches, and tests/test_correlator_readings.py. Four of 30 samples differ by more than 1 mV (1.6 mV worst), and a 1.5 ns gap (1.29 mV worst) did not change pulse_mismatch, as the Stage 2 page records.
+   * - DR36
+     - The two hold pairs were not alike.
+     - Both pairs internal and alike in the circuit (tests/test_circuit.py), and ``make load-study`` with the pin load at 40 and 60 fF over 30 samples (Stage 2 page).
+   * - DR37
+     - SHARE high during DUMP would hide the opened dump-switch gate.
+     - The deck rules in tests/test_decks.py (no two of DUMP, INT and SHARE high together, SHARE falls 0.1 ns before DUMP rises) and one dump switch a node in tests/test_circuit.py. The planted fault itself comes with the faults step.
+   * - DR38
+     - An auto-zero in the gap between windows adds uncorrelated noise.
+     - No auto-zero is in the circuit. The one tried while DUMP is high failed at its operating point (Stage 2 page, attempt 5).
+   * - DR39
+     - The step comparison could not pass on the pulse figure.
+     - ``make step-check`` (scripts/step_check.py, tests/test_step_check.py), which compares held values in mV and ran on three mismatch samples.
+

@@ -52,4 +52,4 @@ A run of ``.ci/run`` on a fresh clone of commit dbea424, with an empty HOME, a c
 
 With the primitives of step 4, ``signoff/primitives.toml`` holds 17 cells and three ratio benches, and ``make test`` also runs the ring check. pytest now starts the signoff sim runs of the gain and pulse benches that the sizing tests read as soon as it has collected them, so they run on the second core beside the other tests. A run of ``.ci/run`` on a fresh clone of commit bf270e9, under the same conditions, took 57 min 15 s: 10 s to install, 217 s of pytest, 51 s for signoff/primitives.toml and 3,150 s for signoff/correlator.toml. A second run, on a fresh clone of commit 5f9d231, which differs from bf270e9 only in this page, took 59 min 15 s: 11 s to install, 221 s of pytest, 52 s for signoff/primitives.toml and 3,265 s for signoff/correlator.toml. With no change to the correlator, its configuration took 2,711 s at commit fca21e4, 2,979 s at commit 1e15d76, 3,150 s at bf270e9 and 3,265 s at 5f9d231, so its time varies by about 20 % from run to run on this machine, and the last run ended 45 s inside 60 minutes.
 
-Nothing more fits in CI until the correlator's benches cost less. The largest lever is the 0.5 ps maximum step of every transient. A 1 ps step would halve the points, but it must first be compared with 0.5 ps on every figure at every corner. The KLU solver is no lever: one run of the current bench at tt took 29.8 s with KLU and 30.2 s with the default sparse solver, because the time goes into the device models and not into the matrix.
+Step 5 cut the correlator's benches by the levers of the plan's budget. The sizing tests read the figures of the signoff run instead of starting their own, one mismatch deck of 13.1 ns a sample replaces the hold and pulse decks (28.6 ns), and every transient but two_tone runs at a 1 ps maximum step, where ``make step-check`` found every held value and every other figure that a row reads unchanged within the plan's tolerances (Stage 2 page). A run of ``.ci/run`` on a fresh clone of commit 6fc0fb9, with an empty HOME, a copy of the shared folder beside the clone and ``taskset -c 0,1``, took 718 s in all while other simulation jobs ran on the machine: 16 s to install, 3 s for the ring check, 29 s for signoff/primitives.toml, 575 s for signoff/correlator.toml, 91 s of pytest, and the rest to build the layouts and netlists. That leaves about 33 minutes of the 45-minute plan for the extracted correlator.

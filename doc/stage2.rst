@@ -1,14 +1,44 @@
 Stage 2 and the reading
 =======================
 
-Stage 2 turns the stage 1 output into a held voltage. The followers drive a degenerated npn13G2 pair through 2 pF coupling capacitors, so that the stage 1 offset never reaches it (DR22), and the pair's hv pmos mirrors source the two outputs X three to one against lv nmos sinks. A CMFB of two lv pmos pairs holds X at VREF. While INT is high the window switches join X to OUTP and OUTN, straight while POL is low and crossed while POL is high, and C_h (cap_cmim, about 0.1 pF) sits on each output. While INT is low the X reset switches hold X at VREF, and DUMP ties the outputs to VREF. The window gates are small CMOS gates supplied from INT, so that every gate of the switches stays inside the 1.2 V class. The reset switches are thick-oxide nmos whose gate a pull-up and two diodes take to about 1.7 V.
+Stage 2 turns the stage 1 output into a held voltage. The followers drive a degenerated npn13G2 pair through 2 pF coupling capacitors, so that the stage 1 offset never reaches it (DR22), and the pair's hv pmos mirrors source the two nodes X three to one against lv nmos sinks. A CMFB of two lv pmos pairs holds X at VREF, 0.48 to 0.54 V at the operating point over the corners. Two hold pairs of cap_cmim C_h (about 0.1 pF a node), H1 and H2, are alike. While INT is high and POL low the window switches join X straight to H1, and while INT and POL are high they join X crossed to H2. SHARE then joins H1P and H2P to OUTP and H1N and H2N to OUTN, so that the output is C_h (V1 + V2) / (2 C_h + C_L) for a pin load C_L. DUMP ties each of the six nodes to VREF through its own switch.
 
-A reading is DUMP for 1 ns, window 1 with POL low, 1 ns with INT low, window 2 with POL high, and the hold. Each window is 1.4 ns long. It opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends, and the 0.65 ns monopulse of tests/cases sits inside it. POL changes 0.2 ns after INT falls. Where another reading follows (the hold, carry and stress benches), a reading holds 0.5 ns before the next DUMP, and the last reading of a run holds the full 2.3 ns. The sequence is kept in designs/correlator/benches/sequence.py, and tests/test_decks.py holds every reading bench to it.
+While INT is low, thick-oxide reset switches hold X at VREF. Their gate is driven by an hv inverter that runs from a rail two diode-connected hv nmos above VSS (1.90 to 2.17 V over the corners, fed with 200 uA and held by 2 pF), so that it carries no supply ripple. 0.1 ns after INT falls the gate stands at 1.14 to 1.47 V over the corners, where the step 3 driver took 0.85 ns to reach 1.2 V (DR35). An hv pmos switch, gated by INT, ties the two stage 2 bases together while INT is low. The coupling capacitors and the 10 kohm base resistors hold each template burst's tail for 20 ns, and without the switch window 2 opened on a differential input that window 1 had left (0.25 mV in the sample that showed it), which cost about 4 % of one window. The window gates are CMOS gates supplied from INT, so that every gate of the switches stays inside the 1.2 V class.
+
+Reading
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Controls
+     - Length
+   * - Dump
+     - DUMP high
+     - 1 ns, then 0.1 ns low before window 1
+   * - Window 1
+     - INT high, POL low
+     - 1.4 ns, opening 0.25 ns before the pulse and closing 0.5 ns after it ends
+   * - Gap
+     - all low; POL rises 0.2 ns after INT falls
+     - 1 ns
+   * - Window 2
+     - INT high, POL high
+     - 1.4 ns; INT falls at t_c
+   * - Share
+     - SHARE high from t_c + 0.1 ns
+     - the output is valid at t_v = t_c + 0.3 ns
+   * - Hold
+     - SHARE high
+     - 2.3 ns from t_v; SHARE falls 0.1 ns before the next DUMP rises
+
+No two of DUMP, INT and SHARE are high together, and every control starts low. Where another reading follows (the hold, carry, stress and mismatch benches), its DUMP rises 0.5 ns after t_c. The sequence is kept in designs/correlator/benches/sequence.py, and tests/test_decks.py holds every reading bench to it.
 
 Rows at the corners
 -------------------
 
-These figures are from ``signoff run signoff/correlator.toml`` on the schematic. Every row below is met at the four corners, and each still stands in signoff/pending because the correlator has no layout yet.
+These figures are from ``signoff run signoff/correlator.toml -j 3 --out build/signoff/lead.full1p`` on the schematic as committed with this page, at the 1 ps step. Every row is met at the four corners, and each still stands in signoff/pending because the correlator has no layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,52 +50,58 @@ These figures are from ``signoff run signoff/correlator.toml`` on the schematic.
      - fast_hot
      - Limit
    * - hold.hold_ratio
-     - 1.010
-     - 0.993
-     - 1.016
-     - 1.009
+     - 0.999
+     - 0.977
+     - 1.011
+     - 1.000
      - at least 0.9
    * - hold.dump_residue_pct (stretch)
-     - 0.21
-     - 2.10
-     - 0.009
-     - 0.006
+     - 0.92
+     - 3.75
+     - 0.16
+     - 0.22
      - at most 5 %
    * - carry.carry_over_pct
-     - 2.9
+     - 2.7
      - 6.9
-     - 3.0
-     - 5.3
+     - 5.0
+     - 2.1
      - at most 10 %
-   * - pulse.pulse_mv (chopped reading)
-     - 18.1
-     - 9.8
-     - 27.2
-     - 14.3
+   * - pulse.pulse_mv (shared output at t_v)
+     - 10.4
+     - 5.7
+     - 15.1
+     - 8.0
+     - 5 mV (design target)
+   * - pulse.window_pulse_mv (pair 1 before SHARE)
+     - 13.6
+     - 7.3
+     - 20.3
+     - 10.6
      -
-   * - pulse.window_pulse_mv (window 1)
-     - 12.7
-     - 6.8
-     - 19.5
-     - 10.1
-     - 5 mV a pulse (design target)
+   * - pulse.pulse_over_self_db
+     - 58.4
+     - 76.0
+     - 54.1
+     - 58.3
+     - at least 20 dB
    * - current.idd_ma
-     - 4.43
-     - 4.26
-     - 4.68
-     - 4.67
+     - 4.57
+     - 4.38
+     - 4.83
+     - 4.82
      - at most 8 mA
    * - hold.vce_max_v
-     - 1.18
+     - 1.16
      - 1.07
-     - 1.24
-     - 1.24
+     - 1.22
+     - 1.22
      - at most 1.5 V
    * - stress.vce_max_v
      - 1.22
      - 1.13
-     - 1.29
-     - 1.28
+     - 1.27
+     - 1.25
      - at most 1.5 V
    * - stress.lv_vmax_v
      - 1.26
@@ -74,65 +110,154 @@ These figures are from ``signoff run signoff/correlator.toml`` on the schematic.
      - 1.28
      - at most 1.32 V
 
-On the schematic the circuit is exactly symmetric, so the template alone leaves nothing on C_h and pulse_over_self reads 140 to 149 dB at the corners. That row and the chopping mean something only under mismatch.
+On the schematic the template alone leaves only the charge that the base switch injects, so pulse_over_self reads 54 to 76 dB at the corners. That row and the chopping mean something only under mismatch.
 
-The held pulse of one window is held against the relation V_hold = (g_m2 / C_h) A_f R_L Q on the Sizing page (``make sizing``), which predicts 15.6 mV at tt against the 12.7 mV of the pulse bench in the run above. tests/test_sizing.py requires the bench between 0.65 and 1.1 times the relation.
+Pair 1 holds 13.6 mV at tt and pair 2 15.7 mV. The two differ because the base switch injects a differential step as it opens, which is added in window 1 and, crossed, subtracted in window 2, so it cancels in the shared output. tests/test_sizing.py holds the shared output (10.44 mV at tt) against C_h (V1 + V2) / (2 C_h + C_L) with C_h = 97 fF and C_L = 50 fF, which gives 11.68 mV. The junction and overlap capacitance of the window, share and dump switches on each node takes 6 to 11 % off, and the test accepts 0.85 to 1.05 times the hand value.
 
 Mismatch
 --------
 
-The rows hold_mismatch and pulse_mismatch, and the locked psrr_100m, run 30 fixed-seed samples at tt. The Mismatch samples page gives every sample. All three are missed.
+The rows hold_mismatch and pulse_mismatch run one deck (the mismatch bench): a reading with the template alone, then a reading with the monopulse and its 2.3 ns hold from t_v, in one transient of each of 30 fixed-seed samples at tt. hold_ratio there divides by the same reading's value at t_v. The locked psrr_100m runs the psrr bench over the same 30 samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Worst of 30
-     - Best of 30
+     - Worst
+     - Median
+     - Best
      - Samples that miss
      - Limit
-   * - pulse_mismatch (pulse.pulse_over_self_db)
-     - -120 dB
-     - 17.6 dB
-     - 30
+   * - pulse_mismatch (mismatch.pulse_over_self_db)
+     - 7.6 dB
+     - 20.7 dB
+     - 44.8 dB
+     - 12
      - at least 20 dB
-   * - hold_mismatch (hold.hold_ratio)
-     - -1
-     - 1.05
-     - 16
+   * - hold_mismatch (mismatch.hold_ratio)
+     - 0.989
+     - 0.999
+     - 1.000
+     - 0
      - at least 0.9
    * - psrr_100m (psrr.psrr_db)
-     - -1.1 dB
-     - 29.2 dB
-     - 30
+     - 16.3 dB
+     - 25.6 dB
+     - 36.7 dB
+     - 26
      - at least 35 dB
 
-The correlation is there in every sample: the pulse reading minus the template-alone reading is 8.6 to 19.2 mV (median 17.3 mV). What fails is the template-alone reading. One window alone holds a median of 77 mV and up to 353 mV with the template alone, the sum of stage 2's own offset and the step that each template pulse puts on the quad's offset. Chopping should cancel both, but the chopped reading keeps a median of 74 % of window 1's (least 25 %), so the residual is several times the pulse. hold_ratio fails in the samples where that residual is negative, because the fresh reading then has the wrong sign.
+The pulse reading is 6.3 to 11.6 mV (median 10.1 mV). One window with the template alone holds a median of 67 mV and up to 308 mV on its pair, mostly the burst that the template draws from the quad's offset while it switches the quad. The shared template-alone reading keeps a median of 1.4 % of one window's value (0.1 to 17 %), 0.93 mV median and 2.8 mV worst, which is what fails pulse_mismatch. hold_mismatch is met with room, because the template-alone reading no longer sets the sign of the reading.
 
-What limits the chopping
-------------------------
+X at the opening of each window (the pulse bench's x_step_self_mv and x_step_pulse_mv) agrees within 1.6 mV with the template alone (median 0.50 mV) and within 0.87 mV with the pulse. Four samples exceed the 1 mV of DR35 with the template alone. With the gap lengthened to 1.5 ns (a copy of the mismatch deck, ``signoff sim`` over the same 30 samples), the worst X difference fell to 1.29 mV with two samples over 1 mV, and pulse_mismatch read 7.8 dB worst with 10 samples under 20 dB. The X difference is therefore not what limits the reading, and the gap stays 1 ns.
 
-The plan's budget has three terms, and the Sizing page computes each for a stage 2 input offset of 10 mV. At tt they are 0.36 mV for windows 2 ps apart in length, 0.17 mV for a 10 % difference between the charge of the straight and the crossed switches, and 3.7 mV for a 3 mV step after each template pulse that decays through the template bias network. Beside a held pulse of 15.6 mV these would leave pulse_over_self above 20 dB. Two terms that the plan did not budget are far larger, and the Sizing page lists them too:
+The pin load was moved 10 fF each way with ``make load-study`` (the pulse bench at 40 and 60 fF, 30 samples). pulse_over_self read 5.9 dB worst and 20.9 dB median at 40 fF, and 6.0 dB worst and 20.8 dB median at 60 fF, with 13 samples under 20 dB in each case, against 7.6 dB and 20.7 dB at 50 fF. The pin load scales both windows alike, as DR36 requires.
 
-- Window 1's charge leaks through the output resistance while window 2 integrates. The outputs see about 22 kohm between them and 96 fF, an R C of 2.1 ns at tt, against a 1.4 ns window. The budget gives 164 mV at tt for the 10 mV offset, against 250 mV in one window.
-- X is reset to VREF between the windows and holds a fraction of the output capacitance (about a quarter at tt), so it takes part of window 1's value when window 2 opens. The budget gives 68 mV at tt.
+Attempts on pulse_mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With both, the chopped reading keeps most of one window's offset, as the samples show. Three changes of stage 2 were tried, and none brings pulse_mismatch near 20 dB. The first ran in ``signoff run signoff/correlator.toml`` on the netlist of its day. The other two were variants of the committed netlist, run with the pulse and psrr decks at tt with the kit's mismatch libraries and the seeds named, and they are not in the repository:
+Each attempt below was run with ``signoff sim signoff/correlator.toml mismatch --schematic`` (or a scratch configuration with a changed netlist) over the samples named. None reaches 20 dB in every sample.
 
-1. The sizing before DR27, with 1 um mirrors and 400 ohm degeneration, kept 40 to 60 % of window 1 in the chopped reading. Over 30 samples pulse_over_self read -120 to 11.9 dB.
-2. Cascoded pmos outputs, and a stage 2 tail four and eight times longer, did not raise psrr_db consistently in samples 3, 7, 9 and 10. The pulse bench was not run with them.
-3. Sinks that store their own gate voltage while INT is low (auto-zero) cut the template-alone window from 250 to 24 mV in sample 7 and from 261 to 85 mV in sample 9. The chopped residual still came to 7 and 36 mV, against a pulse of about 9 mV, because the template's own term needs a residual under 1 %.
+1. Two hold pairs with SHARE, the rest of stage 2 as in step 3 (6 samples): 10.9 to 26.9 dB, against -120 to 17.6 dB with one C_h. X at the openings differed by up to 4.2 mV.
+2. The template bias resistors cut from 400 to 100 ohm, dump switches from 6 to 2 um, the reference capacitor doubled to 2 pF and the reset switches doubled (6 samples): 14.7 to 29.2 dB. The 400 ohm bias held the quad's template bias off its rest value for about 1 ns after each burst.
+3. The base switch, as one 20 um device between the bases (30 samples): 6.1 to 42.2 dB, 10 samples missing. As two 40 um devices to VB2: -3.8 to 41.2 dB, 15 missing.
+4. Share switches of 12 um instead of 4 um and 200 uA into the reset driver's rail (30 samples): 6.2 to 39.6 dB, 12 missing. With 4 um switches the two pairs, which differ by up to 600 mV, had not settled at t_v.
+5. Sinks auto-zeroed while DUMP is high: each sink split into a CMFB part and a trim part whose gate is stored on 0.1 pF, with the reset gate held low during DUMP (a scratch netlist, 30 samples). The operating point had no defined trim gate, so X and VREF started near 0.8 V, and pulse_mismatch read -65.9 to 28.7 dB. The auto-zero is not in the circuit. Without it the differential X rests within 28 mV of zero and a pair holds at most 0.31 V differential in every sample, inside the thin-oxide limits (lv_vmax_v 1.26 V worst), but the offset adds to the pair voltages that the chopping must cancel.
+6. The tail reference held by a gate capacitor (the PSRR mend below, 30 samples, the committed circuit): 7.6 to 44.8 dB, 12 missing.
 
-The 0.5 um mirrors that are now in the circuit doubled the held pulse and took carry_over at slow from 12.9 % (``signoff sim`` of the carry bench with the 1 um mirrors) to 3.6 %, and to 6.9 % once a reading that another follows holds only 0.5 ns (DR27). Turning the kit's self-heating off (selft = 0) in a variant of the netlist before DR27, with seeds 3, 7, 9 and 12, changed the template-alone reading by under 2 %, so the thermal step that the plan's study named is not what limits this stage 2.
-
-A hold capacitor for each window, joined crossed after window 2, would cancel the leak and the sharing exactly, because both windows would then start from the same state. It changes what the held value just before INT falls means, which the hold row reads, so it needs a review of the plan first (DR24).
+What remains is 1 to 3 % of a window whose template burst reaches 300 mV in the worst samples. A reading with 20 dB in every sample needs the template-alone window kept near 100 mV, by a quad whose offset at rest is smaller (more units), or a chopping accurate to 0.3 %.
 
 Supply rejection
 ----------------
 
-The psrr bench runs an AC analysis at the operating point with INT, DUMP and POL low. A 1 F capacitor in series with a 0 V source shorts XP to XN at 100 MHz only, and the post script integrates that current over both windows with POL's signs at the worst ripple phase. Under mismatch the ripple drives 1.4 to 45 uA per volt into X. The same deck also runs the AC analysis with a window open, where inductors hold the outputs at VREF at DC, and it reads -0.5 to 23.7 dB over the 30 samples, so the reset switches are not what sets the figure. In a hold the reset switches carry stage 2's offset current. The check in tests/test_reading_checks.py compares the AC figure with a transient of one reading with a 100 MHz ripple at four phases, with a bench resistor that unbalances stage 2 at tt. It found the AC figure 17 dB low (29.8 against 46.7 dB) before the reset gate was clamped (DR25), and 6.8 dB low (32.5 against 39.4 dB) after, just past its 6 dB bound, so that test stays a listed miss.
+The psrr bench runs two AC analyses at the operating point: one with INT, DUMP, POL and SHARE low, where the reset switches hold X, and one with a window open onto pair 1. A 1 F capacitor in series with a 0 V source shorts XP to XN at 100 MHz only. The post script puts the current onto each pair with POL's signs, shares both pairs onto the outputs and takes the worst ripple phase, and psrr_db is the worse of the two states. The base switch is closed while INT is low, so the held state alone would miss what the ripple drives through stage 1 while a window integrates.
+
+``make psrr-attribution`` runs the bench over the 30 samples with the kit's mismatch on for one device group at a time. It patches a copy of the kit's model files so that every device draws its random numbers whether its mismatch is on or not, which keeps each device's draw equal to the full run. Each group is simulated at its own operating point, so the group currents do not add exactly. The table gives the current that a 1 V ripple drives into X with X held, before and after the mend.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Median, before (uA/V)
+     - Worst, before
+     - Median share, before
+     - Median, after (uA/V)
+     - Worst, after
+     - Median share, after
+   * - all devices
+     - 11.14
+     - 33.63
+     - 100 %
+     - 3.27
+     - 10.09
+     - 100 %
+   * - stage 1 HBTs
+     - 8.54
+     - 30.27
+     - 91 %
+     - 1.94
+     - 5.13
+     - 53 %
+   * - stage 2 pair and degeneration
+     - 2.97
+     - 12.59
+     - 26 %
+     - 1.88
+     - 6.68
+     - 54 %
+   * - mirrors
+     - 0.82
+     - 4.27
+     - 10 %
+     - 0.94
+     - 4.25
+     - 21 %
+   * - followers and their sinks
+     - 0.82
+     - 1.50
+     - 4 %
+     - 0.65
+     - 2.73
+     - 20 %
+   * - stage 1 loads
+     - 0.43
+     - 1.93
+     - 5 %
+     - 0.12
+     - 0.33
+     - 2 %
+   * - output sinks
+     - 0.33
+     - 1.05
+     - 3 %
+     - 0.31
+     - 0.88
+     - 10 %
+   * - switches and logic
+     - 0.21
+     - 0.55
+     - 1 %
+     - 0.22
+     - 0.52
+     - 5 %
+   * - CMFB, reference, stage 1 input bias
+     - about 0.17
+     - 0.19
+     - 0.1 % each
+     - about 0.06
+     - 0.06
+     - 0.3 % each
+
+Before the mend the quad carried about 90 % of the current. The tail reference NGATE is set by an hv pmos from VDD, whose output resistance lets the ripple move I_T, and with it the quad's offset at rest, which is tens of millivolts at MID under mismatch. In the worst sample (10) an ideal 1 uF capacitor on NGATE took the held-state current from 33.6 to 3.2 uA/V, a longer hv pmos (2 um instead of 0.5 um) only to 22 uA/V, and capacitors of 5 and 10 pF to 12.4 and 8.4 uA/V. The circuit now has an lv nmos gate capacitor of 100 um x 10 um (about 8 pF) on NGATE, which gave 7.8 uA/V in that sample. Over the 30 samples the median current fell from 11.1 to 3.3 uA/V and psrr_100m from -1.1 to 16.3 dB worst. What remains comes from the stage 2 pair and the quad about equally, through the supply's common mode at MID and the stage 2 bases. 35 dB needs about 1.6 uA/V in every sample, so the row stays missed with three recorded attempts: the gate clamp of the reset driver (DR25, step 3), the NGATE capacitor (this step), and the cascoded mirror and longer stage 2 tail of step 3, which did not move it.
+
+The check in tests/test_reading_checks.py compares the held-state AC figure with a transient of one reading with a 25 mV, 100 MHz ripple at four phases, with a bench resistor that unbalances stage 2 at tt. It reads 43.7 dB from the AC and 49.8 dB from the transient, 6.2 dB apart against its 6 dB bound, so it stays a listed miss.
+
+Step
+----
+
+``make step-check`` ran every transient bench at tt and at slow, and the mismatch bench on its first three samples, at the 0.5 ps and at the 1 ps maximum step (382 s with -j 3). Every figure agreed within the plan's tolerances except three. two_tone's spur_rejection_db moved by 0.14 dB at slow and 0.11 dB at tt (about 81 dB against a 30 dB limit), so two_tone stays at 0.5 ps. pulse_over_self_db of the pulse and mismatch benches at slow moved from 80.2 to 76.0 dB, a ratio over a template-alone value of 1 uV on the symmetric schematic, and the held values under it agreed within 0.05 mV, as they did on the three mismatch samples. Every other bench runs at 1 ps. The run's table is in build/step_check/report.md.
 
 Runs and time
 -------------
 
-A whole ``signoff run signoff/correlator.toml -j 8`` took 13 min 54 s here, with 103 minutes of processor time. The two mismatch rows take about 64 % of its points: 30 samples of the hold deck (18.4 ns each) and of the pulse deck (10.2 ns each). The fresh runs of the hold and carry benches are reading B alone from the operating point, and a reading that another follows holds 0.5 ns, which took 40 % off the hold deck. The Simulation rate page gives the budget and the time of CI.
+The whole ``signoff run signoff/correlator.toml`` took 367 s of spec check with -j 3 here, while other simulation jobs ran. The mismatch deck is 13.1 ns a sample against the 28.6 ns of the hold and pulse decks that it replaces, and the 1 ps step halves the points of every bench but two_tone. The Simulation rate page gives the time of CI.

@@ -128,7 +128,7 @@ Each failure is printed with the cell and the coordinates of the gap, and any fa
 
 The cell `correlator` holds the whole schematic, still without a layout. RF and template enter through 2 pF cap_cmim series capacitors and are biased on chip from a replica stack (two diode-connected npn13G2 units with rppd drops) that is fed from IBIAS through an hv pmos mirror, so that the bias levels move with V_BE. The quad switches a 2 mA tail (sg13_lv_nmos) between two 400 ohm rppd loads, a cap_cmim C_int of 0.1 pF across MIDP and MIDN filters the 50 GHz product, and npn13G2 emitter followers with sg13_hv_nmos sinks shift the output down to SHIFTP and SHIFTN.
 
-Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the stage 1 offset (tens of millivolts at MID under mismatch) never reaches it, into an npn13G2 pair with 200 ohm rppd degeneration. Its hv pmos mirrors source the nodes XP and XN three to one, lv nmos sinks return the current, and a CMFB of two lv pmos pairs holds X at the reference VREF (about 0.45 V, from an hv pmos source into an rppd). Two hold pairs of 0.1 pF cap_cmim, H1 and H2, are drawn alike. While INT is high and POL low the window switches join X straight to H1, and while INT and POL are high crossed to H2. SHARE then joins H1P and H2P to OUTP and H1N and H2N to OUTN. While INT is low, thick-oxide reset switches hold X at VREF, and an hv pmos switch ties the two stage 2 bases together, so that both windows open from the same state. The reset gate is driven from a rail two diodes above VSS, so that it rises within 0.1 ns of INT falling and carries no supply ripple. DUMP ties every hold node and both outputs to VREF, each through its own switch. The window gates are logic supplied from INT itself, so that no gate leaves the 1.2 V class. Every value comes from `designs/correlator/sizing.py`, and the Sizing page in doc/ gives the operating point and stage 2 at every corner.
+Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the stage 1 offset (tens of millivolts at MID under mismatch) never reaches it, into an npn13G2 pair with 200 ohm rppd degeneration. Its hv pmos mirrors source the nodes XP and XN three to one, lv nmos sinks return the current, and a CMFB of two lv pmos pairs holds X at the reference VREF (about 0.5 V, from an hv pmos source into an rppd). Two hold pairs of 0.1 pF cap_cmim, H1 and H2, are drawn alike. While INT is high and POL low the window switches join X straight to H1, and while INT and POL are high crossed to H2. SHARE then joins H1P and H2P to OUTP and H1N and H2N to OUTN. While INT is low, thick-oxide reset switches hold X at VREF, and an hv pmos switch ties the two stage 2 bases together, so that both windows open from the same state. The reset gate is driven from a rail two diodes above VSS, so that it rises within 0.1 ns of INT falling and carries no supply ripple, and an lv nmos gate capacitor holds the tail reference against supply ripple. DUMP ties every hold node and both outputs to VREF, each through its own switch. The window gates are logic supplied from INT itself, so that no gate leaves the 1.2 V class. Every value comes from `designs/correlator/sizing.py`, and the Sizing page in doc/ gives the operating point and stage 2 at every corner.
 
 | Port | Direction | Notes |
 | --- | --- | --- |
@@ -138,7 +138,7 @@ Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the st
 | INT | input | 1.2 V CMOS; high opens a window |
 | POL | input | 1.2 V CMOS; low selects hold pair 1, high hold pair 2 through the crossed switches; changes only while INT is low |
 | SHARE | input | 1.2 V CMOS; high joins both hold pairs to the outputs after window 2; never high together with INT or DUMP |
-| OUTP, OUTN | output | Held correlation, about 0.45 V common mode; positive OUTP - OUTN for a correlated pulse; valid from t_v |
+| OUTP, OUTN | output | Held correlation, about 0.5 V common mode; positive OUTP - OUTN for a correlated pulse; valid from t_v |
 | IBIAS | input | 50 uA into the pin |
 | VDD, VSS | supply | 2.5 V +-5 %; VSS is also the substrate |
 
