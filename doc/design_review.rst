@@ -248,13 +248,13 @@ The review of plan v5 (Design review of the architecture, DR32 to DR39) changed 
      - Two hold pairs and SHARE in designs/correlator/circuit.py, tests/test_circuit.py (pairs, share and dump switches), and the hold_mismatch and pulse_mismatch rows of ``signoff run signoff/correlator.toml``. hold_mismatch is met; pulse_mismatch is missed (Stage 2 page).
    * - DR33
      - The supply reaches X under mismatch.
-     - ``make psrr-attribution`` and its table on the Stage 2 page, the NGATE gate capacitor, and the psrr_100m row over 30 samples (missed, 16.3 dB worst).
+     - ``make psrr-attribution`` and its table on the Stage 2 page, the NGATE gate capacitor, and the psrr_100m row over 30 samples (missed, 16.3 dB worst in the run named on the Stage 2 page).
    * - DR34
      - CI could not take the extracted correlator.
      - The sizing tests read the signoff run (tests/test_sizing.py), the mismatch deck, the 1 ps step from ``make step-check``, and the CI times on the Simulation rate page.
    * - DR35
      - X was not at its reset level when window 2 opened.
-     - The reset driver from the clamped rail, the x_step_self_mv and x_step_pulse_mv figures of the pulse and mismatch benches, and tests/test_correlator_readings.py. Four of 30 samples differ by more than 1 mV (1.6 mV worst), and a 1.5 ns gap (1.29 mV worst) did not change pulse_mismatch, as the Stage 2 page records.
+     - The reset driver from the clamped rail, the x_step_self_mv and x_step_pulse_mv figures of the pulse and mismatch benches, and tests/test_correlator_readings.py. In the run named on the Stage 2 page four of 30 samples differ by more than 1 mV (1.6 mV worst), and a 1.5 ns gap (1.29 mV worst) did not change pulse_mismatch.
    * - DR36
      - The two hold pairs were not alike.
      - Both pairs internal and alike in the circuit (tests/test_circuit.py), and ``make load-study`` with the pin load at 40 and 60 fF over 30 samples (Stage 2 page).

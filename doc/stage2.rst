@@ -3,7 +3,7 @@ Stage 2 and the reading
 
 Stage 2 turns the stage 1 output into a held voltage. The followers drive a degenerated npn13G2 pair through 2 pF coupling capacitors, so that the stage 1 offset never reaches it (DR22), and the pair's hv pmos mirrors source the two nodes X three to one against lv nmos sinks. A CMFB of two lv pmos pairs holds X at VREF, 0.48 to 0.54 V at the operating point over the corners. Two hold pairs of cap_cmim C_h (about 0.1 pF a node), H1 and H2, are alike. While INT is high and POL low the window switches join X straight to H1, and while INT and POL are high they join X crossed to H2. SHARE then joins H1P and H2P to OUTP and H1N and H2N to OUTN, so that the output is C_h (V1 + V2) / (2 C_h + C_L) for a pin load C_L. DUMP ties each of the six nodes to VREF through its own switch.
 
-While INT is low, thick-oxide reset switches hold X at VREF. Their gate is driven by an hv inverter that runs from a rail two diode-connected hv nmos above VSS (1.90 to 2.17 V over the corners, fed with 200 uA and held by 2 pF), so that it carries no supply ripple. 0.1 ns after INT falls the gate stands at 1.14 to 1.47 V over the corners, where the step 3 driver took 0.85 ns to reach 1.2 V (DR35). An hv pmos switch, gated by INT, ties the two stage 2 bases together while INT is low. The coupling capacitors and the 10 kohm base resistors hold each template burst's tail for 20 ns, and without the switch window 2 opened on a differential input that window 1 had left (0.25 mV in the sample that showed it), which cost about 4 % of one window. The window gates are CMOS gates supplied from INT, so that every gate of the switches stays inside the 1.2 V class.
+While INT is low, thick-oxide reset switches hold X at VREF. Their gate is driven by an hv inverter that runs from a rail two diode-connected hv nmos above VSS (1.90 to 2.17 V over the corners, fed with 200 uA and held by 2 pF), so that it carries no supply ripple. 0.1 ns after INT falls the gate stands at 1.14 to 1.47 V over the corners, where the step 3 driver took 0.85 ns to reach 1.2 V (DR35). An hv pmos switch, gated by INT, ties the two stage 2 bases together while INT is low. The coupling capacitors and the 10 kohm base resistors hold each template burst's tail for 20 ns, and without the switch window 2 opened on a differential input that window 1 had left. In sample 5 of ``signoff sim signoff/correlator.toml mismatch --schematic --samples 6`` on the circuit before the switch, that input was 0.25 mV and the two windows differed by about 4 % of one window (attempts 2 and 3 below). The window gates are CMOS gates supplied from INT, so that every gate of the switches stays inside the 1.2 V class.
 
 Reading
 -------
@@ -117,7 +117,7 @@ Pair 1 holds 13.6 mV at tt and pair 2 15.7 mV. The two differ because the base s
 Mismatch
 --------
 
-The rows hold_mismatch and pulse_mismatch run one deck (the mismatch bench): a reading with the template alone, then a reading with the monopulse and its 2.3 ns hold from t_v, in one transient of each of 30 fixed-seed samples at tt. hold_ratio there divides by the same reading's value at t_v. The locked psrr_100m runs the psrr bench over the same 30 samples.
+The figures of this section come from the run named under Rows at the corners unless a paragraph names another. The rows hold_mismatch and pulse_mismatch run one deck (the mismatch bench): a reading with the template alone, then a reading with the monopulse and its 2.3 ns hold from t_v, in one transient of each of 30 fixed-seed samples at tt. hold_ratio there divides by the same reading's value at t_v. The locked psrr_100m runs the psrr bench over the same 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ The psrr bench runs two AC analyses at the operating point: one with INT, DUMP, 
      - 0.06
      - 0.3 % each
 
-Before the mend the quad carried about 90 % of the current. The tail reference NGATE is set by an hv pmos from VDD, whose output resistance lets the ripple move I_T, and with it the quad's offset at rest, which is tens of millivolts at MID under mismatch. In the worst sample (10) an ideal 1 uF capacitor on NGATE took the held-state current from 33.6 to 3.2 uA/V, a longer hv pmos (2 um instead of 0.5 um) only to 22 uA/V, and capacitors of 5 and 10 pF to 12.4 and 8.4 uA/V. The circuit now has an lv nmos gate capacitor of 100 um x 10 um (about 8 pF) on NGATE, which gave 7.8 uA/V in that sample. Over the 30 samples the median current fell from 11.1 to 3.3 uA/V and psrr_100m from -1.1 to 16.3 dB worst. What remains comes from the stage 2 pair and the quad about equally, through the supply's common mode at MID and the stage 2 bases. 35 dB needs about 1.6 uA/V in every sample, so the row stays missed with three recorded attempts: the gate clamp of the reset driver (DR25, step 3), the NGATE capacitor (this step), and the cascoded mirror and longer stage 2 tail of step 3, which did not move it.
+Before the mend the quad carried about 90 % of the current. The tail reference NGATE is set by an hv pmos from VDD, whose output resistance lets the ripple move I_T, and with it the quad's offset at rest, which is tens of millivolts at MID under mismatch. In the worst sample (10), copies of the study's deck for that sample (build/psrr_attribution/sample10/kit) with the netlist changed and run with ngspice showed where the current comes from. An ideal 1 uF capacitor on NGATE took the held-state current from 33.6 to 3.2 uA/V, a longer hv pmos (2 um instead of 0.5 um) only to 22 uA/V, and capacitors of 5 and 10 pF to 12.4 and 8.4 uA/V. The circuit now has an lv nmos gate capacitor of 100 um x 10 um (about 8 pF) on NGATE, which gave 7.8 uA/V in that sample. Over the 30 samples the median current fell from 11.1 to 3.3 uA/V and psrr_100m from -1.1 to 16.3 dB worst. What remains comes from the stage 2 pair and the quad about equally, through the supply's common mode at MID and the stage 2 bases. 35 dB needs about 1.6 uA/V in every sample, so the row stays missed with three recorded attempts: the gate clamp of the reset driver (DR25, step 3), the NGATE capacitor (this step), and the cascoded mirror and longer stage 2 tail of step 3, which did not move it.
 
 The check in tests/test_reading_checks.py compares the held-state AC figure with a transient of one reading with a 25 mV, 100 MHz ripple at four phases, with a bench resistor that unbalances stage 2 at tt. It reads 43.7 dB from the AC and 49.8 dB from the transient, 6.2 dB apart against its 6 dB bound, so it stays a listed miss.
 

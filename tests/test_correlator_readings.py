@@ -1,6 +1,7 @@
 """Correlator reading figures"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -239,9 +240,18 @@ def test_shared_mean_of_two_pairs(first, second):
     assert readings.shared(first, second, 97e-15, 50e-15) == pytest.approx(15.9016e-3, rel=1e-4)
 
 
-def test_shared_rejects_bad_capacitance():
+@pytest.mark.parametrize("hold, load", [(0.0, 50e-15), (97e-15, -1e-15)], ids=["no_pair", "negative_load"])
+def test_shared_rejects_bad_capacitance(hold, load):
     with pytest.raises(measure.MeasureError):
-        readings.shared(1e-3, 1e-3, 0.0, 50e-15)
+        readings.shared(1e-3, 1e-3, hold, load)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.h1p)", "v(xdut.h2n)", "v(xdut.xp)", "v(int)"])
+def test_pulse_missing_column_fails(tmp_path, column):
+    tables = {"pulse_run.txt": single(tmp_path / "pulse_run.txt", HELD, drop=column),
+              "pulse_self.txt": single(tmp_path / "pulse_self.txt", 1e-3)}
+    with pytest.raises(measure.MeasureError, match=re.escape(column)):
+        readings.pulse(tables)
 
 
 @pytest.mark.parametrize("step", [0.9e-3, -1.1e-3], ids=["inside", "past"])
@@ -304,6 +314,11 @@ def test_psrr_closed_form(tmp_path):
 
 def test_psrr_zero_current(tmp_path):
     assert readings.psrr(ac_table(tmp_path, 100e6, 0.0, 0.0), 97e-15, 50e-15)["psrr_db"] == pytest.approx(300)
+
+
+def test_psrr_rejects_no_hold_capacitance(tmp_path):
+    with pytest.raises(measure.MeasureError, match="hold capacitance"):
+        readings.psrr(ac_table(tmp_path, 100e6, 3e-6, 0.0), 0.0, 50e-15)
 
 
 def test_psrr_wrong_frequency(tmp_path):

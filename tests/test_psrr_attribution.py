@@ -1,22 +1,16 @@
 """PSRR attribution: groups, patched draws, results and shares"""
 
-import importlib.util
 import math
 import os
 
 import pytest
 
+from tools import load_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-attribution = load("designs/correlator/study/psrr_attribution.py", "psrr_attribution")
+attribution = load_script("designs/correlator/study/psrr_attribution.py", "psrr_attribution")
 Error = attribution.AttributionError
 
 GOOD_AC = " frequency         ix_re             ix_im            \n" \

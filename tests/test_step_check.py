@@ -1,6 +1,5 @@
 """Maximum step check"""
 
-import importlib.util
 import math
 import os
 import shutil
@@ -8,11 +7,11 @@ import tomllib
 
 import pytest
 
+from tools import load_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "step_check")
-spec = importlib.util.spec_from_file_location("step_check", os.path.join(ROOT, "scripts", "step_check.py"))
-step_check = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(step_check)
+step_check = load_script("scripts/step_check.py", "step_check")
 
 
 def case(name):

@@ -1,22 +1,16 @@
 """Parsing in the rate and review scripts"""
 
-import importlib.util
 import os
 
 import pytest
 
+from tools import load_script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-rate = load("scripts/simulation_rate.py", "simulation_rate")
-review = load("designs/correlator/study/review_runs.py", "review_runs")
+rate = load_script("scripts/simulation_rate.py", "simulation_rate")
+review = load_script("designs/correlator/study/review_runs.py", "review_runs")
 
 GOOD = """points = 1.000800e+04
 Circuit Equations = 196

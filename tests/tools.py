@@ -1,5 +1,6 @@
 """Kit tools for the tests"""
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -38,3 +39,12 @@ def ngspice_models(folder):
     ngspice = os.path.join(kit_folder(), "libs.tech", "ngspice")
     shutil.copy(os.path.join(ngspice, ".spiceinit"), folder)
     return ngspice
+
+
+def load_script(path, name):
+    """A script of the project, imported as a module from its path under the project's root."""
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+

@@ -56,7 +56,6 @@ INVERTER_CURRENT = 200e-6            # into the reset driver's rail
 INVERTER_PEAK_CURRENT = 2e-3         # reset driver while the reset gate rises, for wire sizing
 LOAD_BENCH_CAPACITANCE = 50e-15      # OUTP and OUTN load in the benches
 HOLD_CAPACITANCE = 97e-15            # C_h at cap_typ, each node of a hold pair
-HOLD_SIDE_CAPACITANCE = HOLD_CAPACITANCE                  # what a window integrates onto, each side
 STAGE2_UNITS = 2
 STAGE2_COUPLING = {"w": "36.5u", "l": "36.5u"}             # SHIFT to stage 2 bases, cmim
 STAGE2_BASE_RESISTOR = {"w": "0.5u", "l": "18u", "b": "0"}  # 10 kohm from VB2 to each base, rppd

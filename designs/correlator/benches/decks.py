@@ -15,7 +15,8 @@ TEMPLATE_FILE = "tests/cases/monopulse_template.pwl"
 HIGH = 1.2
 # 1 ps where make step-check found every figure unchanged against 0.5 ps
 STEP = "1p"
-LOAD = "50f"
+LOAD_CAPACITANCE = 50e-15            # OUTP and OUTN each
+LOAD = f"{LOAD_CAPACITANCE * 1e15:g}f"
 LOAD_STEP = 10e-15
 STOP_MARGIN = 0.1e-9
 STRESS_LENGTH = 10e-9
@@ -160,7 +161,7 @@ def pulse_load_deck():
     start = sequence.READING_START
     runs = []
     for sense, tag in ((-1, "light"), (1, "heavy")):
-        load = f"{(50e-15 + sense * LOAD_STEP) * 1e15:g}f"
+        load = f"{(LOAD_CAPACITANCE + sense * LOAD_STEP) * 1e15:g}f"
         runs += [(f"pulse_run_{tag}.txt", {"rf0": 1, "t0": 1, "cload": load}),
                  (f"pulse_self_{tag}.txt", {"t0": 1, "cload": load})]
     about = ["* The pulse bench with the pin load 10 fF lighter and then 10 fF heavier on each side."]

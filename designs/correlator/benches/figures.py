@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 
 from designs.correlator import sizing  # noqa: E402
 from designs.correlator.benches import readings  # noqa: E402
-from designs.correlator.benches.tables import mean, read_wrdata, table_lines  # noqa: E402, F401
+from designs.correlator.benches.tables import mean, read_wrdata  # noqa: E402
 from designs.correlator.circuit import correlator  # noqa: E402
 from gusset import measure  # noqa: E402
 

@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.a
 sys.path.insert(0, ROOT)
 
 from designs.correlator import circuit as correlator_circuit  # noqa: E402
+from gusset import measure  # noqa: E402
 from gusset.device import MODELS  # noqa: E402
 
 FOLDER = os.path.join(ROOT, "build", "psrr_attribution")
@@ -232,12 +233,9 @@ def deck(title, models, seed, supply, temperature, body, keys):
 
 def number(text, what):
     try:
-        value = float(text)
-    except ValueError:
-        fail(f"{what} is not a number: {text!r}")
-    if not math.isfinite(value):
-        fail(f"{what} is not finite: {text!r}")
-    return value
+        return measure.number(text, what)
+    except measure.MeasureError as error:
+        fail(str(error))
 
 
 def read_current(path):
