@@ -14,7 +14,7 @@ export KLAYOUT_PATH
 
 CONFIGS := signoff/primitives.toml signoff/correlator.toml
 
-.PHONY: all layouts netlists signoff test pytest ring-check rate review-runs sizing crossings decks monopulse update-netlists clean
+.PHONY: all layouts netlists annotated signoff test pytest ring-check rate review-runs sizing crossings decks monopulse update-netlists clean
 
 all: layouts netlists signoff
 
@@ -24,8 +24,15 @@ layouts:
 netlists:
 	$(PYTHON) scripts/write_netlists.py
 
+# Magic extracts no wire resistance on the HBT nets, so these cells are signed off on Magic's
+# netlist with the wiring resistance of gusset.wiring added (build/annotated)
+HBT_CELLS := hbt_quad hbt_quad_x4 hbt_pair hbt_pair_x2 hbt_pair_x8
+annotated: layouts
+	signoff extract signoff/magic_extract.toml $(HBT_CELLS) multiplier_core
+	$(PYTHON) scripts/annotate.py $(HBT_CELLS) multiplier_core
+
 # every configuration runs whole; FAIL and ERROR end make with an error
-signoff: layouts netlists
+signoff: layouts netlists annotated
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \

@@ -69,7 +69,7 @@ First review
      - Magic extracts no wire resistance on nets that touch an npn13G2, and none at all in an HBT-only cell.
      - Weakens the extracted benches
      - HBT-only cells use parasitics = "c". The wiring resistance of HBT nets enters the extracted netlist as in DR16, and matched nets must agree within 1 %.
-     - parasitics = "c" in signoff/primitives.toml and signoff/correlator.toml, and the README says what is not extracted. The wiring resistance is not covered yet: step 5.
+     - parasitics = "c" in signoff/magic_extract.toml, and the annotated netlists of DR16. The 1 % agreement of matched devices is missed in every drawn cell (3 to 43 %, 0.13 to 0.60 ohm on the emitters) and listed in tests/test_wiring.py; the Routing and wiring resistance page gives the figures.
 
 Second review
 -------------
@@ -108,8 +108,8 @@ The second review read the plan again against the specification and found five m
    * - DR16
      - Magic extracts no wire resistance on nets that touch an npn13G2, and the router's resistance report never entered a simulation. 10 ohm of emitter wiring on each RF device costs 2.1 dB of G_m out of a 3 to 6 dB margin, and no row would see it.
      - A layout that misses the gain rows can be signed off
-     - The wiring resistance of every HBT net is extracted from the drawn geometry with klayout.pex and inserted as series resistors into Magic's netlist. That annotated netlist is the cell's extracted netlist, and every row runs on it.
-     - The 2.1 dB of G_m: the Review runs page (case 5), made by ``make review-runs``. The annotated netlist is not covered yet: step 5.
+     - The wiring resistance of every HBT net is extracted from the drawn geometry with klayout.pex and written into Magic's netlist, each HBT terminal on its own node and the net's reduced resistor network between them, which a series resistor a terminal would underestimate on a shared trunk. That annotated netlist is the cell's extracted netlist, and every row runs on it.
+     - The 2.1 dB of G_m: the Review runs page (case 5), made by ``make review-runs``. The annotated netlists of the five HBT primitives and multiplier_core (``make annotated``), their rows in ``signoff run signoff/primitives.toml`` and ``signoff/correlator.toml``, and tests/test_wiring.py. The correlator's own extracted netlist comes with its layout.
 
 Third review
 ------------
@@ -218,13 +218,13 @@ The primitives of step 4 found the cases below, the first in the kit's DRC deck 
    * - DR29
      - Extraction adds about 38 ohm to each 400 ohm load of rppd_array (437.2 ohm at tt against 399.2 ohm on the schematic), most of it in the 9 ohm via cuts that 1 mA needs.
      - Moves the stage 1 gain and levels
-     - Open. The correlator's layout must size the loads for their wiring, or join them in fewer via levels.
-     - Steps 6 and 7: sizing takes the extracted values, and the correlator's layout runs its extracted rows.
+     - Carried into the sizing, open in the layout. The correlator's layout must size the loads for their wiring, or join them in fewer via levels.
+     - The After extraction section of the Sizing page, which adds the wiring of rppd_array from the rppd bench of ``signoff run signoff/primitives.toml`` to R_L, and tests/test_sizing.py. With it tau1 at slow reads 103.3 ps against its 100 ps limit, a listed miss in the tests. Step 7 runs the extracted rows of the correlator's layout.
    * - DR30
      - Built from four 4u units with its wiring to Metal4, a hold capacitor (cmim_hold) reads 114.6 fF at tt after extraction against 98.6 fF on the schematic, and its extracted netlist holds 6.3 fF between its two groups.
      - Moves the held pulse and the hold time constant
-     - Open. The hold capacitors of the correlator's layout must be sized with their wiring.
-     - Steps 6 and 7: sizing takes the extracted values, and the correlator's layout runs its extracted rows.
+     - Carried into the sizing, open in the layout. The hold capacitors of the correlator's layout must be sized with their wiring.
+     - The After extraction section of the Sizing page, which adds the wiring and the coupling of cmim_hold from the cmim bench and the extracted netlist of ``signoff run signoff/primitives.toml`` to C_h, and tests/test_sizing.py. The held pulse still meets its 5 mV target at every corner. Step 7 runs the extracted rows of the correlator's layout.
    * - DR31
      - In mirror_n_x9 the reference fingers sit at the ends of a 76 um row, and the curvature of the source rail's potential gives each output 0.13 % less current at fast.
      - Within the mirror_ratio row (0.5 %)

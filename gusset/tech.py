@@ -236,3 +236,39 @@ def cut_count(cut, current_a):
         raise TechError(f"no current limit for cut layer {cut!r}")
     needed = _design_current_ma(current_a)
     return max(1, math.ceil(needed / CUT_LIMITS[cut] - 1e-9))
+
+
+# Sheet resistances at target, ohm/sq (SG13G2 Process Specification, Section 2.13)
+SHEET_RESISTANCE = {
+    "Metal1": 0.110,     # RSMET1
+    "Metal2": 0.088,     # RSMET2
+    "Metal3": 0.088,     # RSMET3
+    "Metal4": 0.088,     # RSMET4
+    "Metal5": 0.088,     # RSMET5
+    "TopMetal1": 0.018,  # RSTM1
+    "TopMetal2": 0.011,  # RSTM2
+}
+
+# Contact and via resistances at target, ohm a cut (SG13G2 Process Specification, Section 2.14)
+CUT_RESISTANCE = {
+    "Cont": 17.0,     # RCM1NSD, RCM1PSD (on Activ)
+    "Via1": 9.0,      # RVIA1
+    "Via2": 9.0,      # RVIA2
+    "Via3": 9.0,      # RVIA3
+    "Via4": 9.0,      # RVIA4
+    "TopVia1": 2.2,   # RTV1
+    "TopVia2": 1.1,   # RTV2
+}
+
+# Cut sizes, um (SG13G2 Layout Rules, Sections 5.19 to 5.24)
+CUT_SIZE = {
+    "Via1": rule("V1.a"),
+    "Via2": rule("Vn.a"),
+    "Via3": rule("Vn.a"),
+    "Via4": rule("Vn.a"),
+    "TopVia1": rule("TV1.a"),
+    "TopVia2": 0.90,  # TV2.a
+}
+
+# Temperature coefficient of Metal2 to Metal5, 1/K (TC1RSMET2 to TC1RSMET5, Section 2.13)
+METAL_TC1 = 3.5e-3

@@ -27,6 +27,16 @@ def build(name, folder):
     box = top.dbbox()
     print(f"built {path}: {box.width():.2f} x {box.height():.2f} um")
 
+    # report what the router drew
+    routing = correlator_layout.ROUTING.get(name)
+    if routing is not None:
+        print(f"  routed {len(routing.jobs)} jobs in {routing.seconds:.2f} s")
+        for job in routing.jobs.values():
+            lengths = ", ".join(f"{metal} {length:.2f} um at {job.widths[metal]:.3f} um"
+                                for metal, length in job.lengths.items())
+            cuts = ", ".join(f"{count} {cut}" for cut, count in sorted(job.vias.items()))
+            print(f"  {job.name} ({job.net}): {lengths}; {cuts}")
+
 
 def main():
     names = [n for n in globals().get("cells", "").split(",") if n] or sorted(BUILDERS)

@@ -81,6 +81,33 @@ def test_quad_figures(a, b):
     assert found["balance_db"] == pytest.approx(20)
 
 
+def core_text(readings):
+    return "".join(f"{name}_ic_p = {p:e}\n{name}_ic_n = {n:e}\n" for name, (p, n) in readings.items())
+
+
+BALANCED = (1e-3, 1e-3)
+ONE_PERCENT = (1.01e-3, 1e-3)
+
+
+@pytest.mark.parametrize("up, down", [(ONE_PERCENT, BALANCED), (BALANCED, ONE_PERCENT)], ids=["up", "down"])
+def test_core_figures(up, down):
+    found = match.figures("core", core_text({"core_balanced": BALANCED, "core_up": up, "core_down": down}), 27)
+    assert abs(found["rf_offset_uv"] - 257) < 0.5
+    assert found["template_offset_uv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_core_template_offset():
+    found = match.figures("core", core_text({"core_balanced": ONE_PERCENT, "core_up": BALANCED,
+                                             "core_down": BALANCED}), 27)
+    assert abs(found["template_offset_uv"] - 257) < 0.5
+    assert found["rf_offset_uv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_core_missing_reading():
+    with pytest.raises(measure.MeasureError):
+        match.figures("core", core_text({"core_balanced": BALANCED, "core_up": BALANCED}), 27)
+
+
 def test_unknown_bench():
     with pytest.raises(measure.MeasureError):
         match.figures("nosuchbench", bench_text({"pair": MATCHED}), 27)

@@ -1,9 +1,12 @@
 """Sizing relations against the kit's models"""
 
 import functools
+import hashlib
 import json
+import math
 import os
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -346,6 +349,10 @@ def test_load_at_tt():
     assert derivation("tt").passives.load == pytest.approx(sizing.LOAD_RESISTANCE, rel=0.02)
 
 
+def test_hold_capacitance_at_tt():
+    assert derivation("tt").passives.hold == pytest.approx(sizing.HOLD_CAPACITANCE, rel=0.02)
+
+
 @pytest.mark.parametrize("name", CORNERS)
 def test_coupling_reactance(name):
     found = sizing.passives(sizing.corner(name), f"{PREFIX}passives_{name}")
@@ -456,3 +463,195 @@ def test_chopping_budget_scales_with_the_rate():
     assert second[name] == pytest.approx(2 * first[name], rel=1e-9)
     assert all(value > 0 for value in first.values())
     assert first["unequal injected charge"] == second["unequal injected charge"]
+
+
+# Extraction of the load and hold cells
+FIXTURE = os.path.join(ROOT, "tests", "cases", "primitives_run")
+WIRING = sizing.Wiring(38.0, 9.67e-15, 6.34e-15)
+
+
+def primitives_copy(tmp_path):
+    """The trimmed primitives run, stamped with the digests of the committed load and hold schematics."""
+    folder = tmp_path / "primitives"
+    shutil.copytree(FIXTURE, folder)
+    report = json.loads((folder / "report.json").read_text())
+    for cell in (sizing.LOAD_CELL, sizing.HOLD_CELL):
+        report["inputs"][f"netlists/{cell}.spice"] = hashlib.sha256(sizing.committed_netlist(cell)).hexdigest()
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+def test_extracted_values_read_the_run(tmp_path):
+    verdict, values, coupling = sizing.extracted_values(str(primitives_copy(tmp_path)))
+    print(f"tt: {values['tt'][0]:.2f} ohm, {values['tt'][1] * 1e15:.2f} fF; A to B {coupling * 1e15:.3f} fF")
+    assert verdict == "PASS"
+    assert sorted(values) == sorted(LOCKED)
+    assert values["tt"][0] == pytest.approx(437.17233961, rel=1e-9)
+    assert values["tt"][1] == pytest.approx((114.56762 + 114.5683) / 2 * 1e-15, rel=1e-9)
+    assert values["slow"][0] == pytest.approx(471.839627, rel=1e-9)
+    assert coupling == pytest.approx(6.34036e-15, rel=1e-9)
+
+
+def test_extraction_against_the_schematics(tmp_path):
+    found = sizing.extraction(str(primitives_copy(tmp_path)), PREFIX)
+    wiring = found.wiring
+    print(f"added at tt: {wiring.load:.2f} ohm, {wiring.hold * 1e15:.2f} fF to VSS, "
+          f"{wiring.coupling * 1e15:.2f} fF between A and B")
+
+    # 437.17 ohm extracted against the 399.2 ohm of the schematic (Primitives page)
+    assert wiring.load == pytest.approx(437.17 - 399.2, abs=0.1)
+
+    # 114.57 fF extracted against 98.56 fF, less the 6.34 fF that B takes
+    assert wiring.hold == pytest.approx((114.57 - 98.56 - 6.34) * 1e-15, abs=0.02e-15)
+    assert [reading.corner.name for reading in found.readings] == LOCKED
+
+
+def replace_in(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no run", "report.json"),
+    ("no report", "report.json"),
+    ("garbled report", "report.json is garbled"),
+    ("report without inputs", "report.json is garbled"),
+    ("other configuration", "not primitives"),
+    ("other schematic", "another netlists/rppd_array.spice"),
+    ("no log at a corner", "spec/rppd/slow/run.log"),
+    ("missing figure", "no cmim_hold_b_ff; see .*spec/cmim/tt/run.log"),
+    ("garbled figure", "not a number; see .*spec/rppd/tt/run.log"),
+    ("figure twice", "2 times; see .*spec/rppd/fast/run.log"),
+    ("negative figure", "not positive; see .*spec/cmim/fast_hot/run.log"),
+    ("no netlist", "netlists/cmim_hold.spice"),
+    ("cut netlist", "no whole cmim_hold"),
+    ("garbled capacitor", "not a number; see .*netlists/cmim_hold.spice"),
+])
+def test_extracted_values_refuse(tmp_path, case, message):
+    run = primitives_copy(tmp_path)
+    tt_rppd, tt_cmim = run / "spec" / "rppd" / "tt" / "run.log", run / "spec" / "cmim" / "tt" / "run.log"
+    netlist = run / "netlists" / "cmim_hold.spice"
+    report = run / "report.json"
+    if case == "no run":
+        shutil.rmtree(run)
+    elif case == "no report":
+        report.unlink()
+    elif case == "garbled report":
+        report.write_text('{"name": "primitives", "verdict": ')
+    elif case == "report without inputs":
+        report.write_text('{"name": "primitives", "verdict": "PASS"}')
+    elif case == "other configuration":
+        replace_in(report, '"primitives"', '"correlator"')
+    elif case == "other schematic":
+        digest = hashlib.sha256(sizing.committed_netlist("rppd_array")).hexdigest()
+        replace_in(report, digest, "0" * 64)
+    elif case == "no log at a corner":
+        (run / "spec" / "rppd" / "slow" / "run.log").unlink()
+    elif case == "missing figure":
+        replace_in(tt_cmim, "cmim_hold_b_ff", "cmim_hold_c_ff")
+    elif case == "garbled figure":
+        replace_in(tt_rppd, "rppd_array_ra = 4.3717233961e+02", "rppd_array_ra = 4.37.17233961e+02")
+    elif case == "figure twice":
+        fast = run / "spec" / "rppd" / "fast" / "run.log"
+        fast.write_text(fast.read_text() + "rppd_array_ra = 405.29\n")
+    elif case == "negative figure":
+        replace_in(run / "spec" / "cmim" / "fast_hot" / "run.log", "b_ff = 1.05", "b_ff = -1.05")
+    elif case == "no netlist":
+        netlist.unlink()
+    elif case == "cut netlist":
+        replace_in(netlist, ".ends cmim_hold", "")
+    else:
+        replace_in(netlist, "6.34036e-15", "6.34O36e-15")
+    with pytest.raises(sizing.SizingError, match=message) as error:
+        sizing.extracted_values(str(run))
+    print(f"{case}: {error.value}")
+
+
+def test_primitives_run_follows_the_environment(monkeypatch):
+    monkeypatch.delenv("PRIMITIVES_RUN", raising=False)
+    assert sizing.primitives_run() == os.path.join(ROOT, "build", "signoff", "primitives")
+    monkeypatch.setenv("PRIMITIVES_RUN", "build/signoff/other.primitives")
+    assert sizing.primitives_run() == os.path.join(ROOT, "build", "signoff", "other.primitives")
+    monkeypatch.setenv("PRIMITIVES_RUN", str(os.sep + os.path.join("elsewhere", "run")))
+    assert sizing.primitives_run() == os.sep + os.path.join("elsewhere", "run")
+
+
+def test_sizing_stops_without_the_primitives_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("PRIMITIVES_RUN", str(tmp_path / "missing"))
+    with pytest.raises(SystemExit, match="missing/report.json"):
+        sizing.main()
+
+
+def test_wiring_of_the_cells():
+    typical = sizing.CellReading(sizing.corner("tt"), 399.2, 437.2, 98.56e-15, 114.57e-15)
+    wiring = sizing.Extraction("run", "PASS", [typical], 6.34e-15).wiring
+    assert wiring.load == pytest.approx(38.0, rel=1e-9)
+
+    # 114.57 - 98.56 - 6.34 fF to VSS; a pair gains half of that in series plus the coupling, and a
+    # node's differential share counts the coupling twice
+    assert wiring.hold == pytest.approx(9.67e-15, rel=1e-9)
+    assert wiring.pair == pytest.approx(9.67e-15 / 2 + 6.34e-15, rel=1e-9)
+    assert wiring.node == pytest.approx(9.67e-15 + 2 * 6.34e-15, rel=1e-9)
+
+
+def fake_derivation():
+    """R_L 400 ohm, C_int 100 fF, C_h 97.3 fF, G_m,RF 30 mS, and a pair of 73 fF and 22 kohm."""
+    unit = sizing.Unit(0.25e-3, 0.9, 0.82, 7.5e-3, 0.0, 180e9)
+    passives = sizing.Passives(400.0, 100e-15, 2e-12, 3.6, 97.3e-15)
+    stage = sizing.Stage2(0.95, -2.26e-3, 73e-15, 22e3, 0.5)
+    return sizing.Derivation(sizing.corner("tt"), passives, None, unit, unit, {}, [], stage)
+
+
+def test_extracted_stage_1():
+    before = fake_derivation()
+    after = sizing.extracted(before, WIRING)
+    print(f"R_L {after.passives.load:.1f} ohm, gain {after.gain:.4f}, tau1 {after.passives.time_constant * 1e12:.2f} ps")
+
+    # 400 + 38 ohm in series
+    assert after.passives.load == pytest.approx(438.0, rel=1e-9)
+
+    # (2/pi) 30 mS 438 ohm
+    assert after.gain == pytest.approx(8.3652, rel=1e-4)
+
+    # 2 x 438 ohm x 100 fF, C_int unchanged
+    assert after.passives.time_constant == pytest.approx(87.6e-12, rel=1e-9)
+    assert before.passives.time_constant == pytest.approx(80e-12, rel=1e-9)
+
+
+def test_extracted_stage_2():
+    from designs.correlator.benches import sequence
+
+    before = fake_derivation()
+    after = sizing.extracted(before, WIRING)
+    settle = sequence.WINDOW_TRAIL + sequence.PULSE_LENGTH / 2
+    print(f"pair {after.stage2.capacitance * 1e15:.3f} fF, leak {after.stage2.leak_time * 1e9:.4f} ns, "
+          f"held {after.pulse_hold * 1e3:.3f} mV, shared {after.shared * 1e3:.3f} mV")
+
+    # 73 fF + 9.67 / 2 + 6.34 fF across the pair, 22 kohm x 84.175 fF
+    assert after.stage2.capacitance == pytest.approx(84.175e-15, rel=1e-9)
+    assert after.stage2.leak_time == pytest.approx(1.85185e-9, rel=1e-5)
+
+    # 438 ohm x Q x 2.26 mS / 84.175 fF, less the leak over the settling time
+    assert after.charge == before.charge
+    held = 438 * after.charge * 2.26e-3 / 84.175e-15 * math.exp(-settle / 1.85185e-9)
+    assert after.pulse_hold == pytest.approx(held, rel=1e-5)
+
+    # each node 97.3 + 9.67 + 2 x 6.34 = 119.65 fF, shared with the 50 fF pin load
+    assert after.passives.hold == pytest.approx(119.65e-15, rel=1e-9)
+    assert after.shared == pytest.approx(after.pulse_hold * 2 * 119.65 / (2 * 119.65 + 50), rel=1e-9)
+
+
+@functools.cache
+def primitive_cells():
+    return sizing.extraction(prefix=PREFIX)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="about 103 ps: the 38 ohm of wiring on each load (Design review, DR29) lengthen tau1 "
+                          "past the limit at slow, and the correlator's layout must take them from the loads")
+def test_time_constant_at_slow_after_extraction():
+    after = sizing.extracted(derivation("slow"), primitive_cells().wiring)
+    print(f"tau1 at slow after extraction: {after.passives.time_constant * 1e12:.1f} ps, "
+          f"from {primitive_cells().run}")
+    assert after.passives.time_constant <= sizing.TAU1_LIMIT

@@ -93,6 +93,8 @@ RAIL_CAPACITOR = {"w": "36.5u", "l": "36.5u"}              # cmim, about 2 pF on
 # that the design values stay at the top. The circuit description imports this module, so the
 # decks include the committed schematic in netlists/ and never import the circuit.
 
+import hashlib  # noqa: E402
+import json  # noqa: E402
 import math  # noqa: E402
 import os  # noqa: E402
 import re  # noqa: E402
@@ -102,7 +104,7 @@ import sys  # noqa: E402
 import tomllib  # noqa: E402
 
 import numpy as np  # noqa: E402
-from dataclasses import dataclass  # noqa: E402
+from dataclasses import dataclass, replace  # noqa: E402
 
 from gusset import measure  # noqa: E402
 from gusset.circuit import Instance  # noqa: E402
@@ -475,6 +477,7 @@ class Passives:
     integrator: float      # C_int, F
     coupling: float        # F
     reactance: float       # coupling capacitor at COUPLING_FREQUENCY, ohm
+    hold: float            # C_h of one hold node to VSS, F
 
     @property
     def time_constant(self):
@@ -490,11 +493,14 @@ def passives(entry, case=None):
         Instance("INT", "cmim", INTEGRATOR, {"PLUS": "integrator", "MINUS": "0"}).spice("0"),
         "VCOUPLE coupling 0 dc 0 ac 1",
         Instance("COUPLE", "cmim", COUPLING, {"PLUS": "coupling", "MINUS": "0"}).spice("0"),
+        "VHOLD hold 0 dc 0 ac 1",
+        Instance("HOLD", "cmim", HOLD_CAPACITOR, {"PLUS": "hold", "MINUS": "0"}).spice("0"),
     ]
     control = ["op"] + echo("load", f"v(load) / {LOAD_PROBE:g}")
     control += [f"ac lin 1 {CAPACITOR_PROBE:g} {CAPACITOR_PROBE:g}"]
     control += echo("integrator", f"imag(-i(vint)) / (2 * pi * {CAPACITOR_PROBE:g})")
     control += echo("coupling", f"imag(-i(vcouple)) / (2 * pi * {CAPACITOR_PROBE:g})")
+    control += echo("hold", f"imag(-i(vhold)) / (2 * pi * {CAPACITOR_PROBE:g})")
     control += [f"ac lin 1 {COUPLING_FREQUENCY:g} {COUPLING_FREQUENCY:g}"]
     control += echo("reactance", "-imag(1 / (-i(vcouple)))")
     control += echo("frequency", "real(frequency)")
@@ -502,8 +508,9 @@ def passives(entry, case=None):
                    PASSIVE_LIBRARIES)
     if abs(log.value("frequency") / COUPLING_FREQUENCY - 1) > 1e-6:
         raise SizingError(f"the AC run ended at {log.value('frequency'):g} Hz; see {log.path}")
-    found = Passives(log.value("load"), log.value("integrator"), log.value("coupling"), log.value("reactance"))
-    if min(found.load, found.integrator, found.coupling, found.reactance) <= 0:
+    found = Passives(log.value("load"), log.value("integrator"), log.value("coupling"), log.value("reactance"),
+                     log.value("hold"))
+    if min(found.load, found.integrator, found.coupling, found.reactance, found.hold) <= 0:
         raise SizingError(f"a passive value is not positive: {found}; see {log.path}")
     return found
 
@@ -683,13 +690,20 @@ def pulse_charge(rf_gm, quad_unit, rf_scale=RF_PULSE, template_scale=TEMPLATE_PU
     return float(np.trapezoid(rf_gm * rf_scale * unit * switching, time))
 
 
-def pulse_hold(result):
+def pulse_hold(load, charge, stage):
     """Held voltage of one window: V_hold with the leak over the time from the pulse to the close."""
     from designs.correlator.benches import sequence
 
-    held = hold_voltage(1.0, 1.0, 1.0, result.passives.load, result.charge) * result.stage2.rate
+    held = hold_voltage(1.0, 1.0, 1.0, load, charge) * stage.rate
     settle = sequence.WINDOW_TRAIL + sequence.PULSE_LENGTH / 2
-    return held * math.exp(-settle / result.stage2.leak_time)
+    return held * math.exp(-settle / stage.leak_time)
+
+
+def shared_output(held, hold_capacitance):
+    """Output once SHARE joins two pairs that each hold one window's pulse, with the bench's pin load."""
+    from designs.correlator.benches import readings
+
+    return readings.shared(held, held, hold_capacitance, LOAD_BENCH_CAPACITANCE)
 
 
 def chopping_budget(result):
@@ -762,7 +776,11 @@ class Derivation:
 
     @property
     def pulse_hold(self):
-        return pulse_hold(self)
+        return pulse_hold(self.passives.load, self.charge, self.stage2)
+
+    @property
+    def shared(self):
+        return shared_output(self.pulse_hold, self.passives.hold)
 
     def ft_met(self, role):
         return self.roles[role].transit_frequency > ft_limit()
@@ -806,6 +824,208 @@ def derive(entry, prefix=""):
                       second)
 
 
+# Extraction
+# The correlator's layout is not built yet. Its two loads are to be drawn as one rppd_array (A and B)
+# and each hold pair as one cmim_hold (A and B the pair's nodes, COM on VSS), so the figures take what
+# extraction adds to those cells in the primitives run.
+
+PRIMITIVES_CONFIG = "signoff/primitives.toml"
+PRIMITIVES_RUN = "build/signoff/primitives"      # PRIMITIVES_RUN in the environment overrides it
+LOAD_CELL = "rppd_array"
+HOLD_CELL = "cmim_hold"
+WIRING_CORNER = "tt"
+HOLD_PROBE = 1e6                                  # Hz, as in the cmim bench
+BENCH_FIGURES = {
+    "rppd": (f"{LOAD_CELL}_ra", f"{LOAD_CELL}_rb"),
+    "cmim": (f"{HOLD_CELL}_a_ff", f"{HOLD_CELL}_b_ff"),
+}
+RERUN = f"run signoff run {PRIMITIVES_CONFIG}"
+
+
+@dataclass(frozen=True)
+class Wiring:
+    load: float            # ohm in series with each load
+    hold: float            # F from each hold node to VSS
+    coupling: float        # F between the two nodes of a hold pair
+
+    @property
+    def pair(self):
+        """Added across a hold pair: the two nodes' own wiring in series, and the coupling."""
+        return self.hold / 2 + self.coupling
+
+    @property
+    def node(self):
+        """Added to each node's C_h for a differential charge, in which the coupling counts twice."""
+        return self.hold + 2 * self.coupling
+
+
+@dataclass(frozen=True)
+class CellReading:
+    corner: Corner
+    load_schematic: float  # R_A of rppd_array, ohm
+    load_extracted: float  # mean of R_A and R_B after extraction
+    hold_schematic: float  # C_A of cmim_hold with B, COM and VSS at AC ground, F
+    hold_extracted: float  # mean of C_A and C_B after extraction
+
+
+@dataclass(frozen=True)
+class Extraction:
+    run: str               # the run folder, as shown
+    verdict: str
+    readings: list         # a CellReading at each locked corner
+    coupling: float        # F between A and B in the extracted cmim_hold
+
+    def reading(self, name):
+        for found in self.readings:
+            if found.corner.name == name:
+                return found
+        raise SizingError(f"{self.run} holds no reading at {name}")
+
+    @property
+    def wiring(self):
+        typical = self.reading(WIRING_CORNER)
+        return Wiring(typical.load_extracted - typical.load_schematic,
+                      typical.hold_extracted - typical.hold_schematic - self.coupling, self.coupling)
+
+
+def primitives_run():
+    return os.path.join(ROOT, os.environ.get("PRIMITIVES_RUN") or PRIMITIVES_RUN)
+
+
+def shown(path):
+    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+
+
+def run_text(path):
+    try:
+        with open(path, errors="replace") as handle:
+            return handle.read()
+    except OSError as error:
+        raise SizingError(f"cannot read {shown(path)}: {error.strerror}; {RERUN}") from None
+
+
+def committed_netlist(cell):
+    path = os.path.join(ROOT, "netlists", f"{cell}.spice")
+    if not os.path.isfile(path):
+        raise SizingError(f"netlists/{cell}.spice is missing; write it with make update-netlists")
+    with open(path, "rb") as handle:
+        return handle.read()
+
+
+def run_report(run):
+    """The run's report, which must be of the primitives and of the committed load and hold schematics."""
+    path = os.path.join(run, "report.json")
+    try:
+        report = json.loads(run_text(path))
+        name, verdict, inputs = report["name"], report["verdict"], report["inputs"]
+        if not isinstance(inputs, dict):
+            raise TypeError("inputs is not a table")
+    except (ValueError, KeyError, TypeError) as error:
+        raise SizingError(f"{shown(path)} is garbled ({error!r}); {RERUN} again") from None
+    if name != "primitives":
+        raise SizingError(f"{shown(path)} is a run of {name!r}, not primitives; {RERUN}")
+
+    # a run on an older cell would give the wiring of another layout
+    for cell in (LOAD_CELL, HOLD_CELL):
+        committed = f"netlists/{cell}.spice"
+        if inputs.get(committed) != hashlib.sha256(committed_netlist(cell)).hexdigest():
+            raise SizingError(f"{shown(path)} was run on another {committed} than the committed one; {RERUN} again")
+    return report
+
+
+def pair_coupling(path):
+    """Capacitance between the nets A and B of the extracted cmim_hold, pieces (A__*) included."""
+    text = run_text(path)
+    body = re.search(rf"^\.subckt\s+{HOLD_CELL}\s.*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise SizingError(f"{shown(path)} holds no whole {HOLD_CELL} subcircuit; {RERUN} again")
+    total = 0.0
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        try:
+            if len(fields) < 4:
+                raise measure.MeasureError(f"{fields[0]} has no value")
+            value = measure.number(fields[3], fields[0])
+        except measure.MeasureError as error:
+            raise SizingError(f"{error}; see {shown(path)}") from None
+        if value < 0:
+            raise SizingError(f"{fields[0]} = {value:g} F is negative; see {shown(path)}")
+        if {fields[1].split("__")[0], fields[2].split("__")[0]} == {"A", "B"}:
+            total += value
+    return total
+
+
+def extracted_values(run):
+    """The run's verdict, the extracted R and C of the two cells at each locked corner, and the A to B coupling."""
+    report = run_report(run)
+    values = {}
+    for entry in corners():
+        if not entry.locked:
+            continue
+        found = []
+        for bench, names in BENCH_FIGURES.items():
+            path = os.path.join(run, "spec", bench, entry.name, "run.log")
+            log = Log(run_text(path), shown(path))
+            halves = [log.value(name) for name in names]
+            if min(halves) <= 0:
+                raise SizingError(f"{' or '.join(names)} is not positive; see {shown(path)}")
+            found.append(sum(halves) / len(halves))
+        values[entry.name] = (found[0], found[1] * 1e-15)
+    coupling = pair_coupling(os.path.join(run, "netlists", f"{HOLD_CELL}.spice"))
+    return report["verdict"], values, coupling
+
+
+def cell_schematics(entry, case=None):
+    """R_A of rppd_array and C_A of cmim_hold on the committed schematics, biased as in their benches."""
+    files = {f"{cell}.spice": committed_netlist(cell).decode() for cell in (LOAD_CELL, HOLD_CELL)}
+    netlist = [
+        f".include {LOAD_CELL}.spice",
+        f".include {HOLD_CELL}.spice",
+        f"VDD vdd 0 {entry.vdd:g}",
+        f"XLOAD vdd a2 vdd b2 0 {LOAD_CELL}",
+        f"IA a2 0 {LOAD_PROBE:g}",
+        f"IB b2 0 {LOAD_PROBE:g}",
+        "VHOLD hold 0 dc 0 ac 1",
+        f"XHOLD hold 0 0 0 {HOLD_CELL}",
+    ]
+    control = ["op"] + echo("load", f"(v(vdd) - v(a2)) / {LOAD_PROBE:g}")
+    control += [f"ac lin 1 {HOLD_PROBE:g} {HOLD_PROBE:g}"]
+    control += echo("hold", f"imag(-i(vhold)) / (2 * pi * {HOLD_PROBE:g})")
+    log = simulate(case or f"cells_{entry.name}", entry, f"Load and hold cells, corner {entry.name}", netlist,
+                   control, PASSIVE_LIBRARIES, files)
+    load, hold = log.value("load"), log.value("hold")
+    if min(load, hold) <= 0:
+        raise SizingError(f"a cell value is not positive; see {log.path}")
+    return load, hold
+
+
+def extraction(run=None, prefix=""):
+    """The extracted cells of a primitives run beside their schematics, at each locked corner."""
+    run = run or primitives_run()
+    verdict, values, coupling = extracted_values(run)
+    readings = []
+    for entry in corners():
+        if entry.locked:
+            load, hold = cell_schematics(entry, f"{prefix}cells_{entry.name}")
+            readings.append(CellReading(entry, load, values[entry.name][0], hold, values[entry.name][1]))
+    return Extraction(shown(run), verdict, readings, coupling)
+
+
+def extracted(result, wiring):
+    """The derivation with the wiring of the drawn cells: R in series with each load, C on each hold node."""
+    passives = replace(result.passives, load=result.passives.load + wiring.load,
+                       hold=result.passives.hold + wiring.node)
+    stage = replace(result.stage2, capacitance=result.stage2.capacitance + wiring.pair)
+    return replace(result, passives=passives, stage2=stage)
+
+
+def load_current(point):
+    """Current through one load at rest: two quad devices of QUAD_UNITS units each."""
+    return 2 * QUAD_UNITS * point.quad_current
+
+
 # Document
 
 def list_table(headers, rows):
@@ -814,6 +1034,11 @@ def list_table(headers, rows):
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return lines
+
+
+def spoken(names):
+    """Names joined as in a sentence: a, b and c."""
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def label(entry):
@@ -825,7 +1050,7 @@ def corner_text(entry):
             f"{entry.temp:g} C, {entry.vdd:g} V")
 
 
-def document(results):
+def document(results, cells):
     limit = ft_limit()
     by_name = {result.corner.name: result for result in results}
     if "tt" not in by_name or "slow" not in by_name:
@@ -843,7 +1068,8 @@ def document(results):
         f"device has {PAIR_UNITS} units and carries {RF_DEVICE_CURRENT * 1e3:g} mA from a "
         f"{TAIL_CURRENT * 1e3:g} mA tail. The loads R_L are rppd resistors, and C_int (cap_cmim) "
         "across MIDP and MIDN filters the product. This page derives the gain, the time constant and "
-        "the transit frequencies at every corner from the kit's models.",
+        "the transit frequencies at every corner from the kit's models, and then carries the wiring that "
+        "extraction adds to the drawn load and hold cells into them.",
         "",
         f'You regenerate it with ``make sizing``, which runs ``python3 {GENERATOR}``. The generator reads '
         f"the corners from {LIMITS} and {CROSSINGS}, writes each ngspice deck into its own folder under "
@@ -1034,7 +1260,140 @@ def document(results):
 
     lines += transit_section(results, limit)
     lines += stage2_section(results)
+    lines += extraction_section(results, cells)
     return "\n".join(lines) + "\n"
+
+
+def extraction_section(results, found):
+    from gusset.primitives import cmim_array, rppd_array
+
+    by_name = {result.corner.name: result for result in results}
+    typical = by_name[WIRING_CORNER]
+    cell = found.reading(WIRING_CORNER)
+    wiring = found.wiring
+    load_size, hold_size = rppd_array.SIZES[LOAD_CELL], cmim_array.SIZES[HOLD_CELL]
+    lines = [
+        "After extraction",
+        "----------------",
+        "",
+        "The correlator's layout is not built yet, but its loads and hold capacitors are to be drawn as "
+        f"primitive cells that ``signoff run {PRIMITIVES_CONFIG}`` already extracts. The two loads are "
+        f"resistors A and B of one {LOAD_CELL}, and each hold pair is one {HOLD_CELL} with the pair's nodes on "
+        "A and B and COM on VSS. The cells are built differently from the devices of the schematic:",
+        "",
+    ]
+    rows = [
+        ["R_L (RLOADP, RLOADN)", f"one rppd {LOAD['w']} x {LOAD['l']}, {typical.passives.load:.1f} ohm",
+         f"{LOAD_CELL}, {load_size['segments']} rppd {load_size['w']} x {load_size['l']} in series, "
+         f"{cell.load_schematic:.1f} ohm"],
+        ["C_h (H1P, H1N, H2P, H2N)",
+         f"one cap_cmim {HOLD_CAPACITOR['w']} x {HOLD_CAPACITOR['l']}, {typical.passives.hold * 1e15:.1f} fF",
+         f"{HOLD_CELL}, {hold_size['units']} cap_cmim {hold_size['w']} x {hold_size['l']} in parallel, "
+         f"{cell.hold_schematic * 1e15:.1f} fF"],
+    ]
+    lines += list_table(["Device", "In the schematic, at tt", "Drawn as, its schematic at tt"], rows)
+    lines += [
+        "",
+        "The figures below therefore add to each device what extraction adds to its cell, and not the cell's "
+        "own value. R_L after extraction is the schematic's R_L plus dR, the extracted R_A of the cell less its "
+        f"schematic R_A, in series. The extracted C_A of {HOLD_CELL} is read with B, COM and VSS at AC ground, so "
+        "it includes the coupling C_AB between A and B. Each hold node gains dC = C_A,extracted - C_A - C_AB to "
+        "VSS, and C_AB joins the two nodes of a pair. Across a pair this adds dC/2 + C_AB in parallel with "
+        "what the stage 2 deck reads. For the differential charge that SHARE passes on, each node's C_h grows "
+        "by dC + 2 C_AB, because the coupling sees twice the node's swing. C_int has no drawn cell yet, so tau1 "
+        "after extraction carries the wiring of the loads only.",
+        "",
+    ]
+    rows = []
+    for reading in found.readings:
+        rows.append([label(reading.corner), f"{reading.load_schematic:.1f}", f"{reading.load_extracted:.1f}",
+                     f"{reading.load_extracted - reading.load_schematic:.2f}",
+                     f"{reading.hold_schematic * 1e15:.2f}", f"{reading.hold_extracted * 1e15:.2f}",
+                     f"{(reading.hold_extracted - reading.hold_schematic) * 1e15:.2f}"])
+    lines += list_table(["Corner", f"R_A of {LOAD_CELL} (ohm)", "Extracted (ohm)", "Added (ohm)",
+                         f"C_A of {HOLD_CELL} (fF)", "Extracted (fF)", "Added (fF)"], rows)
+    added = [reading.load_extracted - reading.load_schematic for reading in found.readings]
+    lines += [
+        "",
+        f"The extracted values are the mean of A and B that the rppd and cmim benches print in "
+        f"{found.run}/spec/<bench>/<corner>/run.log, from ``signoff run {PRIMITIVES_CONFIG}``, which ended in "
+        f"SIGNOFF {found.verdict}. C_AB is the {found.coupling * 1e15:.2f} fF between A and B in "
+        f"{found.run}/netlists/{HOLD_CELL}.spice. The schematic values come from the decks that {GENERATOR} ran in "
+        "build/sizing/cells_<corner>, which bias the committed schematics of both cells as their benches do. "
+        "You point the generator at another run folder with the environment variable ``PRIMITIVES_RUN``. A "
+        "missing or garbled report, log or netlist, or a run on another schematic of either cell, stops "
+        "``make sizing`` with the name of the file.",
+        "",
+        f"The wiring is taken at {WIRING_CORNER}, where dR is {wiring.load:.2f} ohm, dC is "
+        f"{wiring.hold * 1e15:.2f} fF and C_AB is {wiring.coupling * 1e15:.2f} fF, and added at every corner. "
+        "The extracted wiring is made of fixed resistors and capacitors, so the cmim cell gains the same at "
+        f"every corner. dR moves between {min(added):.1f} and {max(added):.1f} ohm only because the kit's rppd "
+        "model leaves part of its contact resistance to the extraction (postsim), and that part follows the "
+        "temperature.",
+        "",
+        "Stage 1 load",
+        "~~~~~~~~~~~~",
+        "",
+        "The conversion gain and tau1 are the relations of the Gain and Passives sections with R_L after "
+        "extraction. The extra drop lowers MIDP and MIDN by dR times the load current at rest (two quad "
+        "devices), so the quad's base-collector bias at the template peak rises by as much.",
+        "",
+    ]
+    carried = {result.corner.name: extracted(result, wiring) for result in results}
+    rows = []
+    for result in results:
+        after = carried[result.corner.name]
+        lift = wiring.load * load_current(result.point)
+        rows.append([label(result.corner), f"{result.passives.load:.1f}", f"{after.passives.load:.1f}",
+                     f"{decibels(result.gain):.2f}", f"{decibels(after.gain):.2f}",
+                     f"{result.passives.time_constant * 1e12:.1f}", f"{after.passives.time_constant * 1e12:.1f}",
+                     f"{result.point.base_collector_peak:+.3f}", f"{result.point.base_collector_peak + lift:+.3f}"])
+    lines += list_table(["Corner", "R_L (ohm)", "R_L extracted (ohm)", "Gain (dB)", "Gain extracted (dB)",
+                         "tau1 (ps)", "tau1 extracted (ps)", "Quad V_BC at template peak (V)",
+                         "Quad V_BC extracted (V)"], rows)
+    slow = carried["slow"]
+    verdict = "meets" if slow.passives.time_constant <= TAU1_LIMIT else "misses"
+    over = [result.corner.name for result in results if not result.corner.locked
+            and carried[result.corner.name].passives.time_constant > TAU1_LIMIT]
+    lines += [
+        "",
+        f"After extraction tau1 at slow is {slow.passives.time_constant * 1e12:.1f} ps, which {verdict} the "
+        f"limit of {TAU1_LIMIT * 1e12:.0f} ps"
+        + (f", and the crossings {spoken(over)} exceed it too. " if over else ". ")
+        + f"The gain rises by {decibels(carried[WIRING_CORNER].gain / typical.gain):.2f} dB at {WIRING_CORNER}. "
+        "A load drawn dR short of R_L would give back the schematic's gain and tau1.",
+        "",
+        "Stage 2 hold",
+        "~~~~~~~~~~~~",
+        "",
+        "The held pulse is the relation of the Stage 2 section with R_L and the capacitance across pair 1 after "
+        "extraction, and the leak time constant is the same R across the pair times that capacitance. The shared "
+        "output is C_h (V_1 + V_2) / (2 C_h + C_L), with both pairs at the held pulse of one window and the "
+        f"bench's {LOAD_BENCH_CAPACITANCE * 1e15:g} fF pin load as C_L. C_h is measured at each corner on one "
+        f"cap_cmim {HOLD_CAPACITOR['w']} x {HOLD_CAPACITOR['l']}, and after extraction it is the node's "
+        "differential C_h of the section above.",
+        "",
+    ]
+    rows = []
+    for result in results:
+        after = carried[result.corner.name]
+        rows.append([label(result.corner), f"{result.passives.hold * 1e15:.1f}", f"{after.passives.hold * 1e15:.1f}",
+                     f"{result.stage2.capacitance * 1e15:.1f}", f"{after.stage2.capacitance * 1e15:.1f}",
+                     f"{result.stage2.leak_time * 1e9:.2f}", f"{after.stage2.leak_time * 1e9:.2f}",
+                     f"{result.pulse_hold * 1e3:.2f}", f"{after.pulse_hold * 1e3:.2f}",
+                     f"{result.shared * 1e3:.2f}", f"{after.shared * 1e3:.2f}"])
+    lines += list_table(["Corner", "C_h (fF)", "C_h extracted (fF)", "C across pair 1 (fF)", "Extracted (fF)",
+                         "Leak R C (ns)", "Extracted (ns)", "Held pulse (mV)", "Extracted (mV)",
+                         "Shared output (mV)", "Extracted (mV)"], rows)
+    missed = [result.corner.name for result in results if carried[result.corner.name].pulse_hold < PULSE_TARGET]
+    lines += [
+        "",
+        (f"After extraction the {PULSE_TARGET * 1e3:g} mV target of the held pulse is missed at "
+         + ", ".join(missed) + ".") if missed else
+        f"After extraction the held pulse meets the {PULSE_TARGET * 1e3:g} mV target at every corner.",
+        "",
+    ]
+    return lines
 
 
 def stage2_section(results):
@@ -1182,14 +1541,18 @@ def missed_text(results, missing, limit, supply):
 def main():
     sys.path.insert(0, ROOT)
     try:
+        print(f"cells of {shown(primitives_run())}", flush=True)
+        found = extraction()
         results = [derive(entry) for entry in corners()]
-        text = document(results)
+        text = document(results, found)
     except SizingError as error:
         raise SystemExit(f"sizing: {error}") from None
     for result in results:
         missed = [role for role in SIGNAL_ROLES if not result.ft_met(role)]
+        after = extracted(result, found.wiring)
         print(f"{result.corner.name}: G_m,RF {result.rf_gm * 1e3:.2f} mS, K {result.constant:.3f} A/V^2, "
-              f"gain {decibels(result.gain):.1f} dB, tau1 {result.passives.time_constant * 1e12:.1f} ps, "
+              f"gain {decibels(result.gain):.1f} dB ({decibels(after.gain):.1f} extracted), "
+              f"tau1 {result.passives.time_constant * 1e12:.1f} ps ({after.passives.time_constant * 1e12:.1f} extracted), "
               f"f_T rule {'met' if not missed else 'missed (' + ', '.join(missed) + ')'}", flush=True)
     with open(os.path.join(ROOT, DOCUMENT), "w") as handle:
         handle.write(text)

@@ -1,12 +1,14 @@
 """Matched npn13G2 row"""
 
+import math
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 import klayout.db as db
 
 from gusset import device, pattern, tech
 from gusset.circuit import Circuit
-from gusset.draw import box, label, metal, pad_size, via_stack
+from gusset.draw import box, label, metal, pad_size, via_array, via_stack
 from gusset.primitives.guard_ring import substrate_ring
 
 UNIT = {"Nx": 1}
@@ -14,9 +16,10 @@ BUS_METAL = "Metal3"
 BUS_GAP = 0.5          # unit outline to the first bus
 RING_GAP = 0.6         # last bus, or the unit outline, to the ring's hole
 
-# Strap offsets from a unit's centre (um): C rises at the centre, B and E fall apart
-STRAP_X = {"C": 0.0, "B": -0.55, "E": 0.5}
+# Every strap is centred on its unit: C rises, E falls, and B falls in two legs either side of E
+STRAP_X = {"C": 0.0, "B": 0.0, "E": 0.0}
 STRAP_METAL = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}
+LEG_CUTS = 3           # cuts across each base leg; the emitter strap takes the rest of the column
 
 
 @dataclass
@@ -156,17 +159,16 @@ def draw(layout, library, spec, labels=True, cell_name=None):
         metal(cell, BUS_METAL, bus)
 
     # strap each unit
+    spans = strap_spans(pitch)
     for name, x, unit in placed:
         for terminal in ("C", "B", "E"):
             pin = unit.terminal(terminal)[0]
-            strap_metal = STRAP_METAL[terminal]
-            sx = x + STRAP_X[terminal]
             if name == pattern.DUMMY:
-                _strap_to_ring(cell, terminal, pin, sx, ring, strap_metal)
+                _strap_to_ring(cell, terminal, pin, x, spans, ring)
                 continue
             net = spec.devices[name][terminal]
             current = unit_current(spec, name, terminal)
-            _strap_to_bus(cell, pin, sx, buses[net], strap_metal, current)
+            _strap_to_bus(cell, f"{spec.name} {name} {terminal}", terminal, pin, x, spans, buses[net], current)
 
     if labels:
         for net, bus in buses.items():
@@ -178,19 +180,118 @@ def draw(layout, library, spec, labels=True, cell_name=None):
     return Drawn(cell, buses, ring, list(spec.order), centres)
 
 
-def _strap_to_bus(cell, pin, x, bus, strap_metal, current):
-    width = tech.wire_width(strap_metal, current)
+def strap_spans(pitch):
+    """Strap and landing spans across a unit, as (left, right) from its centre, by terminal.
+
+    Each unit keeps its Metal1 and Metal2 inside a column one wide space narrower than the pitch,
+    so that neighbours never come closer than the rule. E lands across the whole column and B under
+    each of its legs. C keeps the width its current needs: its resistance costs no G_m, and a wider
+    strap, a bus pitch longer on OUTN than on OUTP, unbalances the pair at 25 GHz.
+    """
+    wide_space = max(tech.rule("M1.e"), tech.rule("Mn.e"))
+    grid = tech.rule("grid")
+    half = round(math.floor((pitch - wide_space) / 2 / grid + 1e-9) * grid, 6)
+    enclosure = max(tech.rule("V1.c1"), tech.rule("Vn.c1"))
+    size = max(tech.rule("V1.a"), tech.rule("Vn.a"))
+    space = max(tech.rule("V1.b"), tech.rule("Vn.b"))
+    leg = tech.snap_up(2 * enclosure + LEG_CUTS * size + (LEG_CUTS - 1) * space)
+    emitter = tech.snap(half - leg - tech.rule("Mn.e"))
+    if emitter <= 0:
+        raise ValueError(f"a pitch of {pitch} um leaves no room for the emitter strap between the base legs")
+    column = (-half, half)
+    legs = [(-half, tech.snap(leg - half)), (tech.snap(half - leg), half)]
+    straps = {"B": legs, "E": [(-emitter, emitter)]}
+    landings = {"B": legs, "E": [column]}
+    return straps, landings
+
+
+@lru_cache(maxsize=None)
+def most_cuts(cut, width, height):
+    """The most cuts of one via layer that draw.via_array places in a width x height pad."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    scratch = layout.create_cell("scratch")
+    pad = db.DBox(0, 0, width, height)
+    count = 0
+    while True:
+        try:
+            via_array(scratch, cut, pad, count + 1)
+        except tech.TechError:
+            return count
+        count += 1
+        scratch.clear_shapes()
+
+
+def _landing(cell, where, pad, bottom, top, current):
+    """Pads on every metal from bottom to top, each via level filled with as many cuts as fit."""
+    low, high = tech.METALS.index(bottom), tech.METALS.index(top)
+    for level in range(low, high):
+        below, above = tech.METALS[level], tech.METALS[level + 1]
+        cut = tech.VIAS[below]
+        count = most_cuts(cut, round(pad.width(), 6), round(pad.height(), 6))
+        needed = tech.cut_count(cut, current)
+        if count < needed:
+            raise ValueError(f"{where}: {count} cuts of {cut} fit in its landing of {pad.width():.3f} x "
+                             f"{pad.height():.3f} um, and {current * 1e3:.3f} mA needs {needed}")
+        metal(cell, below, pad)
+        metal(cell, above, pad)
+        via_array(cell, cut, pad, count)
+
+
+def _strap_boxes(terminal, pin, x, straps, y_end, current):
+    """The runs of one terminal's strap from its pin to y_end, and for B the bar that feeds its legs.
+
+    The bar follows the base pin out to the legs, under the emitter strap.
+    """
     y_pin = pin.center().y
-    y_bus = bus.center().y
-    metal(cell, strap_metal, box(x - width / 2, min(y_pin, y_bus), x + width / 2, max(y_pin, y_bus)))
-    via_stack(cell, x, y_bus, strap_metal, BUS_METAL, current, width=width, height=bus.height())
+    if terminal == "C":
+        # snap one edge and keep the whole width, which may be an odd number of grid steps
+        width = tech.wire_width(STRAP_METAL["C"], current)
+        left = tech.snap(x - width / 2)
+        return [box(left, y_pin, left + width, y_end)], []
+    if terminal == "E":
+        return [box(x + left, y_pin, x + right, y_end) for left, right in straps["E"]], []
+    legs = straps["B"]
+    bar = box(x + legs[0][0], pin.bottom, x + legs[-1][1], pin.top)
+    return [box(x + left, pin.top, x + right, y_end) for left, right in legs], [bar]
 
 
-def _strap_to_ring(cell, terminal, pin, x, ring, strap_metal):
+def _strap_to_bus(cell, where, terminal, pin, x, spans, bus, current):
+    straps, landings = spans
+    strap_metal = STRAP_METAL[terminal]
+    runs, bars = _strap_boxes(terminal, pin, x, straps, bus.center().y, current)
+
+    # each run and bar carries its share of the unit's current
+    share = current / len(runs)
+    needed = tech.wire_width(strap_metal, share)
+    narrowest = min([run.width() for run in runs] + [bar.height() for bar in bars])
+    if narrowest < needed - 1e-9:
+        raise ValueError(f"{where}: a strap of {narrowest:.3f} um is narrower than the {needed:.3f} um "
+                         f"that {share * 1e3:.3f} mA needs")
+    for shape in runs + bars:
+        metal(cell, strap_metal, shape)
+
+    # land under the strap's own width where no span is set, with a pad no smaller than one cut needs
+    pads = landings.get(terminal) or [(run.left - x, run.right - x) for run in runs]
+    for left, right in pads:
+        width = max(right - left, pad_size(tech.VIAS[strap_metal]))
+        start = tech.snap(x + (left + right - width) / 2)
+        pad = box(start, bus.bottom, start + width, bus.top)
+        _landing(cell, where, pad, strap_metal, BUS_METAL, current / len(pads))
+
+
+def _strap_to_ring(cell, terminal, pin, x, spans, ring):
+    straps, _ = spans
     side = ring.side("top" if terminal == "C" else "bottom")
-    width = tech.wire_width(strap_metal, 0.0)
-    y_pin = pin.center().y
-    y_ring = side.center().y
-    metal(cell, strap_metal, box(x - width / 2, min(y_pin, y_ring), x + width / 2, max(y_pin, y_ring)))
+    strap_metal = STRAP_METAL[terminal]
+    runs, bars = _strap_boxes(terminal, pin, x, straps, side.center().y, 0.0)
+    for shape in runs + bars:
+        metal(cell, strap_metal, shape)
+
+    # the Metal1 pad must hold a cut, so it overhangs the ring's narrower side
     if strap_metal != "Metal1":
-        via_stack(cell, x, y_ring, "Metal1", strap_metal, 0.0, width=width, height=side.height())
+        height = max(side.height(), pad_size(tech.VIAS["Metal1"]))
+        y = side.center().y
+        for run in runs:
+            pad = box(run.left, y - height / 2, run.right, y + height / 2)
+            _landing(cell, f"{terminal} of the dummy at x = {x:.3f} um", pad, "Metal1", strap_metal, 0.0)

@@ -1,4 +1,4 @@
-"""Offset and balance of an HBT pair or quad"""
+"""Offset and balance of an HBT pair, quad or multiplier core"""
 
 import os
 import sys
@@ -15,7 +15,24 @@ PAIRS = {
 }
 
 
+# Collector currents that the core bench prints: the quad balanced, then switched each way
+CORE_READINGS = ["core_balanced", "core_up", "core_down"]
+
+
+def core_figures(text, temp_c):
+    """Template offset with the quad balanced, and the worse RF offset of the two switched readings."""
+    offsets = {}
+    for reading in CORE_READINGS:
+        names = [f"{reading}_ic_p", f"{reading}_ic_n"]
+        values = measure.parse_figures(text, names)
+        offsets[reading] = measure.offset_uv(values[names[0]], values[names[1]], temp_c)
+    return {"template_offset_uv": offsets["core_balanced"],
+            "rf_offset_uv": measure.worst([offsets["core_up"], offsets["core_down"]])}
+
+
 def figures(bench, text, temp_c):
+    if bench == "core":
+        return core_figures(text, temp_c)
     if bench not in PAIRS:
         raise measure.MeasureError(f"unknown bench {bench!r}")
     offsets, balances = [], []
@@ -29,7 +46,7 @@ def figures(bench, text, temp_c):
 
 def main():
     if len(sys.argv) != 2:
-        raise SystemExit("usage: match.py pair|quad")
+        raise SystemExit("usage: match.py pair|quad|core")
     folder = os.environ.get("SIGNOFF_DIR")
     temp = os.environ.get("SIGNOFF_TEMP")
     if not folder or temp is None:

@@ -27,7 +27,7 @@ To run the tests, run:
 make test
 ```
 
-`make test` runs the ring check, then every signoff configuration, then pytest. The sizing tests compare their formulas with the gain and pulse figures at tt of the correlator's signoff run in build/signoff/correlator, and they fail when that run is missing. You can point them at a run in another folder with the environment variable `CORRELATOR_RUN`. CI (`.ci/run`) makes the same venv and runs `make test`.
+`make test` runs the ring check, then every signoff configuration, then pytest. The sizing tests compare their formulas with the gain and pulse figures at tt of the correlator's signoff run in build/signoff/correlator, and they fail when that run is missing. You can point them at a run in another folder with the environment variable `CORRELATOR_RUN`. The extracted load and hold figures of the sizing read the primitives' run in build/signoff/primitives, or the folder that `PRIMITIVES_RUN` names. CI (`.ci/run`) makes the same venv and runs `make test`.
 
 ## Commands
 
@@ -35,6 +35,7 @@ make test
 | --- | --- |
 | `make` | Builds every layout (into build/gds) and netlist (into build/netlists) from source, then runs `signoff run` on each configuration in signoff/ |
 | `make test` | Runs the ring check, every signoff configuration, then the pytest tests |
+| `make annotated` | Builds every layout, extracts the HBT cells with Magic and writes their netlists with the wiring resistance into build/annotated; `make signoff` runs it first |
 | `make ring-check` | Builds every layout and checks each guard ring in it for a closed loop, enclosed devices and contact spacing; any gap fails |
 | `make rate` | Extracts multiplier_core and times one 5 ns transient of it and of the stage 1 schematic, for the Simulation rate page in doc/ |
 | `make sizing` | Runs the sizing derivations with the kit's models at every corner and crossing and writes doc/sizing.rst |
@@ -67,18 +68,26 @@ The project needs these tools on the machine. None of them is in the repository.
 
 | Path | Contents |
 | --- | --- |
-| gusset/ | The library: tech (layers, rules, current limits), device (PCells and their terminals), pattern, circuit, draw, views, measure, rings (the guard-ring check), primitives/ |
+| gusset/ | The library: tech (layers, rules, current limits, sheet and via resistances), device (PCells and their terminals), pattern, circuit, draw, route (the router), wiring (the HBT wiring resistance and the annotated netlist), views, measure, rings (the guard-ring check), primitives/ |
 | designs/primitives/ | The primitive cells signed off on their own, and their benches (pair, quad, mirror, rppd, cmim) |
 | designs/correlator/ | The correlator's sizing, circuit description, layouts and benches (benches/, with the post script figures.py) |
 | netlists/ | Generated schematics, committed; `signoff` checks that they equal a fresh build |
 | signoff/ | Configurations, the locked limits (copies, never edited) and the pending list; crossings.toml holds the crossing corners that run outside CI |
-| scripts/ | The layout build (run inside KLayout), the netlist writer, the ring check and the rate measurement |
+| scripts/ | The layout build (run inside KLayout), the netlist writer, the annotation of the HBT cells' extracted netlists, the ring check and the rate measurement |
 | tests/ | pytest tests; cases/ holds inputs that the project writes, fixtures/ files taken from elsewhere, faults/ planted bugs |
-| doc/ | Design review table, primitives, sizing (generated), stage 2 results, crossings, simulation rate and review runs |
+| doc/ | Design review table, primitives, routing and wiring resistance, sizing (generated), stage 2 results, crossings, simulation rate and review runs |
 
 ## What extraction leaves out
 
-The HBT cells (hbt_quad, hbt_pair and multiplier_core) are extracted with capacitance only (`parasitics = "c"`). Magic writes no resistor for a cell whose only devices are npn13G2, and it extracts no wire resistance on nets that touch an npn13G2. The extracted netlists therefore hold no resistance in the collector, base and emitter wiring. The offset rows of the primitives see only the devices, which are identical in the model, so they read 0 uV. The 25 GHz balance rows see the wiring capacitance. gusset's own report of each net's wiring resistance, which is to stand in for the missing resistance, comes with the router and is not written yet.
+Magic writes no resistor for a cell whose only devices are npn13G2, and it extracts no wire resistance on a net that touches an npn13G2. The HBT cells (hbt_quad, hbt_quad_x4, hbt_pair, hbt_pair_x2, hbt_pair_x8 and multiplier_core) are therefore extracted by Magic with capacitance only, and gusset adds the wiring resistance. `make annotated` runs Magic's extraction of those cells (`signoff extract signoff/magic_extract.toml`), extracts the resistor network of every HBT net from the drawn geometry with klayout.pex, and writes Magic's netlist with each HBT terminal on its own node and the network between those nodes and the net (build/annotated). The sign-off configurations name that annotated netlist as each cell's `extracted` netlist, so every bench and row of these cells runs on it, and LVS still matches it to the schematic.
+
+What the annotated netlists still leave out:
+
+- The bulk net VSS gets no resistance. Its HBT terminals are substrate ties and dummies, which carry no DC current.
+- The sheet and via resistances are the targets of the SG13G2 Process Specification. Only the temperature moves them (tc1 of 3.5e-3 /K), not the corner.
+- The wiring has no inductance. The capacitance is Magic's.
+
+With the wiring in, the offset rows read tens of microvolts instead of 0 uV. The Routing and wiring resistance page in doc/ gives each net's resistance and the offsets before and after.
 
 ## Primitives
 
