@@ -42,7 +42,7 @@ Each bench instantiates every size of its primitive and prints the worst ratio e
 
 Every mirror but mirror_n_x9 reads under 0.01 %. In mirror_n_x9 the two reference fingers sit at the ends of a 76 um row, and the curvature of the source rail's potential along the row gives each output 0.13 % less current at fast. A larger ratio or current will need a wider rail, or the reference fingers spread through the row.
 
-The two resistors of an rppd array read exactly alike after extraction, because B's wiring is A's turned half a turn about the centre. With two Via2 cuts removed from one of A's joins in a copy of the GDS, ``signoff sim`` of the rppd bench at tt on that copy's extraction read 0.51 % and missed the row, so the bench does see an unbalanced layout. Extraction adds about 38 ohm to each 400 ohm load of rppd_array (437.2 ohm at tt against 399.2 ohm on the schematic), most of it in the via cuts that the 1 mA current needs. The correlator's loads will read that much high after extraction unless the sizing allows for it.
+The two resistors of an rppd array read exactly alike after extraction, because B's wiring is A's turned half a turn about the centre. With two Via2 cuts removed from one of A's joins in a copy of the GDS, ``signoff sim`` of the rppd bench at tt on that copy's extraction read 0.51 % and missed the row, so the bench does see an unbalanced layout. Extraction adds about 38 ohm to each 400 ohm load of rppd_array (437.2 ohm at tt against 399.2 ohm on the schematic), most of it in the via cuts that the 1 mA current needs. The correlator's loads will read that much high after extraction, and the sizing carries that wiring into its figures (the Sizing page, After extraction).
 
 The two groups of a cmim array differ by less than 0.001 %. A first version without the crossover of the A and B lines read 0.75 % in ``signoff sim`` of the cmim bench at tt on its extraction, with 17 fF of coupling between the groups. In ``signoff run signoff/primitives.toml`` each group of cmim_hold reads 114.6 fF at tt against 98.6 fF on the schematic: the wiring to the Metal4 pins, and 6.3 fF between A and B in the extracted netlist. As C_h, that coupling is extra differential capacitance between OUTP and OUTN.
 
