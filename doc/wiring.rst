@@ -25,7 +25,7 @@ Emitter links of multiplier_core
 
 The quad's emitter buses EA and EB lie below the quad row, and the RF pair's collector buses, which are the same nets, lie above the pair row. Each net is joined by two Metal4 links, drawn as mirror images. Each link lands midway between the two units of the quad devices that share its net, so that both devices see the same bus resistance. That is between the units in slots 1 and 2 for EA (Q1 and Q2) and in slots 3 and 4 for EB (Q3 and Q4), and in the mirrored slots on the right, about the row's centre. Each link carries half of its net's 1 mA.
 
-The table gives what the build of this commit reports (``make layouts``). The router took 0.04 s for the four jobs.
+The table gives what the build of this commit reports (``make layouts``). The router took 0.05 to 0.07 s for the four jobs in the builds of ``make test``.
 
 .. list-table:: Router jobs of multiplier_core
    :header-rows: 1
@@ -77,7 +77,7 @@ The bulk net VSS is not annotated. Its HBT terminals are the substrate ties and 
 
 Because ``signoff extract`` copies a cell's ``extracted`` netlist when one is named, Magic's own netlist comes from ``signoff/magic_extract.toml``, which names none. ``make annotated`` runs that extraction and then ``scripts/annotate.py``, and ``make signoff`` runs it first.
 
-Each unit's straps are drawn for low resistance where that costs nothing. The emitter strap is a 2.86 um Metal2 bar whose Via2 landing fills the unit's column (26 cuts on EA and EB, 39 on TAIL), and the base strap is a Metal1 bar with two 1.11 um legs, each landing with three cuts a via level. The collector strap keeps the width that its current needs, because a wider one cost the RF pair 4 to 6 dB of its 25 GHz balance in a trial. Every unit is drawn alike and is symmetric about its own centre. The first build of the router had one cut a via level on every strap, and those 9 ohm cuts made up most of each terminal's resistance.
+Each unit's straps are drawn for low resistance where that costs nothing. The emitter strap is a 2.86 um Metal2 bar whose Via2 landing fills the unit's column (26 cuts on EA and EB, 39 on TAIL), and the base strap is a Metal1 bar with two 1.11 um legs, each landing with three cuts a via level. The collector strap keeps the width that its current needs. Every unit is drawn alike and is symmetric about its own centre. The first build of the router had one cut a via level on every strap, and those 9 ohm cuts made up most of each terminal's resistance.
 
 .. list-table:: Wiring of multiplier_core, each terminal to its net's label (ohm, least to greatest, from ``make annotated``)
    :header-rows: 1
@@ -123,7 +123,7 @@ Each unit's straps are drawn for low resistance where that costs nothing. The em
      - 11.47 to 12.55
      - 0.54 to 1.48
 
-In EA and EB the quad's emitters now see 0.8 to 2.6 ohm. The greatest values, near 17 ohm, are the RF pair's collectors, which sit in series with a current source. What remains on the base nets is mostly the 0.38 um Metal3 bus, and on the collector nets the two via levels of a strap of the width that the current needs. The wide emitter straps couple more of the drive into the quad's emitters at 25 GHz, so quad_balance_25g (a stretch row, at least 30 dB) falls from 55 to 61 dB to 50 to 55 dB.
+In EA and EB the quad's emitters now see 0.8 to 2.6 ohm. The greatest values, near 17 ohm, are the RF pair's collectors, which sit in series with a current source. What remains on the base nets is mostly the 0.38 um Metal3 bus, and on the collector nets the two via levels of a strap of the width that the current needs. The wide emitter straps couple more of the drive into the quad's emitters at 25 GHz, so quad_balance_25g (a stretch row, at least 30 dB) falls from 55.2 to 60.8 dB with one cut a strap level (``signoff run signoff/primitives.toml -j 2 --out build/signoff/lead.prim``) to 49.7 to 54.7 dB on this commit (build/signoff/primitives from ``make test``). pair_balance_25g reads 72.5 to 74.0 dB on this commit.
 
 Offsets with the wiring
 -----------------------

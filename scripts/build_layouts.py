@@ -33,7 +33,7 @@ def build(name, folder):
         print(f"  routed {len(routing.jobs)} jobs in {routing.seconds:.2f} s")
         for job in routing.jobs.values():
             lengths = ", ".join(f"{metal} {length:.2f} um at {job.widths[metal]:.3f} um"
-                                for metal, length in job.lengths.items())
+                                for metal, length in job.lengths.items() if length > 0)
             cuts = ", ".join(f"{count} {cut}" for cut, count in sorted(job.vias.items()))
             print(f"  {job.name} ({job.net}): {lengths}; {cuts}")
 

@@ -111,7 +111,7 @@ With the wiring in, the offset rows read tens of microvolts instead of 0 uV. The
 | cmim_x2 | A B over B A, ringed by dummies | Two units 8u x 8u a group |
 | cmim_x8 | A 4 x 4 checkerboard, ringed by dummies | Eight units 3u x 3u a group |
 
-Every unit is an npn13G2 with Nx = 1, placed whole and in one orientation, since its layout must not be modified (SG13G2 Layout Rules, Section 6.1). Units sit 5.8 um apart, where the substrate tie rings that each PCell draws coincide with their neighbours' (npnG2.f lets these ties overlap). The kit's DRC deck alone accepts several bands of smaller pitch, down to 4.46 um, but below 5.8 um a neighbour's pSD and Activ lie inside the unit's TRANS area, where SG13G2 Layout Rules, Section 6.1, allows no shape but connecting metal. No rule of the deck catches that, so gusset holds the pitch at 5.8 um, and the row generator refuses any placement in which a unit puts a shape into a neighbour's TRANS area. Dummies (X) have collector, base and emitter on VSS. Collectors rise on Metal1 to Metal3 buses above the row, and bases (Metal1) and emitters (Metal2) fall to Metal3 buses below it. Each emitter strap is a wide Metal2 bar whose landing holds as many cuts as the unit's column allows, and each base strap lands on two legs of three cuts a via level, so that the wiring adds little emitter and base resistance. Collector straps keep the width that their current needs, because a wider collector costs the pair's 25 GHz balance. A VSS shield bus separates the base buses from the emitter buses, because a base bus next to an emitter bus couples the drive into the emitter node and unbalances the pair at 25 GHz. A substrate ring tied to VSS surrounds each row.
+Every unit is an npn13G2 with Nx = 1, placed whole and in one orientation, since its layout must not be modified (SG13G2 Layout Rules, Section 6.1). Units sit 5.8 um apart, where the substrate tie rings that each PCell draws coincide with their neighbours' (npnG2.f lets these ties overlap). The kit's DRC deck alone accepts several bands of smaller pitch, down to 4.46 um, but below 5.8 um a neighbour's pSD and Activ lie inside the unit's TRANS area, where SG13G2 Layout Rules, Section 6.1, allows no shape but connecting metal. No rule of the deck catches that, so gusset holds the pitch at 5.8 um, and the row generator refuses any placement in which a unit puts a shape into a neighbour's TRANS area. Dummies (X) have collector, base and emitter on VSS. Collectors rise on Metal1 to Metal3 buses above the row, and bases (Metal1) and emitters (Metal2) fall to Metal3 buses below it. Each emitter strap is a wide Metal2 bar whose landing holds as many cuts as the unit's column allows, and each base strap lands on two legs of three cuts a via level, so that the wiring adds little emitter and base resistance. Collector straps keep the width that their current needs. A VSS shield bus separates the base buses from the emitter buses, because a base bus next to an emitter bus couples the drive into the emitter node and unbalances the pair at 25 GHz. A substrate ring tied to VSS surrounds each row.
 
 A mirror is one row of single-finger units in a common-centroid order with a dummy at each end. Every gate is contacted on a GatPoly pad and strapped in Metal1, and the reference's drains join that strap, so IN is the reference's drain and every gate. Drains rise on Metal2 to Metal3 buses, and sources fall to a common rail below the row, which is 2 um wide in Metal1 and Metal2. The rail is wider than its current needs, because the curvature of its potential along the row is the one drop that the common-centroid order does not cancel. Dummies have gate, drain and source on the rail. An nmos mirror sits in a substrate ring tied to VSS, and a pmos mirror in an n-well ring tied to VDD, which is also its body. The three hv pmos mirrors are the cells in which the n-well ring generator is signed off.
 
