@@ -14,7 +14,7 @@ export KLAYOUT_PATH
 
 CONFIGS := signoff/primitives.toml signoff/correlator.toml
 
-.PHONY: all layouts netlists annotated signoff test pytest ring-check rate review-runs sizing crossings decks monopulse update-netlists clean
+.PHONY: all layouts netlists annotated signoff schematic-benches test pytest ring-check rate review-runs sizing crossings decks monopulse update-netlists clean
 
 all: layouts netlists signoff
 
@@ -27,9 +27,15 @@ netlists:
 # Magic extracts no wire resistance on the HBT nets, so these cells are signed off on Magic's
 # netlist with the wiring resistance of gusset.wiring added (build/annotated)
 HBT_CELLS := hbt_quad hbt_quad_x4 hbt_pair hbt_pair_x2 hbt_pair_x8
-annotated: layouts
-	signoff extract signoff/magic_extract.toml $(HBT_CELLS) multiplier_core
+
+# Magic's resistance on the supplies and on the DC bias nets of the correlator is left out of its
+# netlist: it holds hundreds of nodes on the mirror gates and rings, costs more than twice the
+# simulation time, and carries no signal (make full-r keeps it)
+IDEAL_NETS := VDD VSS PGATE NGATE CMG VB2 VB2D BIAST BIASR BIASD BIASF FOLLOWC IBIAS RAIL INTC CMTA CMTB
+annotated: layouts netlists
+	signoff extract signoff/magic_extract.toml $(HBT_CELLS) multiplier_core correlator
 	$(PYTHON) scripts/annotate.py $(HBT_CELLS) multiplier_core
+	$(PYTHON) scripts/annotate.py correlator --ideal $(IDEAL_NETS)
 
 # every configuration runs whole; FAIL and ERROR end make with an error
 signoff: layouts netlists annotated
@@ -47,12 +53,18 @@ pytest:
 ring-check: layouts
 	$(PYTHON) scripts/ring_check.py build/gds/*.gds
 
-# pytest last, because the sizing tests read the figures of the correlator's signoff run; each stage
-# prints its time
+# the gain and pulse benches at tt on the schematic, which the sizing tests hold the relations against
+schematic-benches: netlists
+	signoff sim signoff/correlator.toml gain pulse --corner tt --schematic --samples 0 -j 2 \
+		--out build/signoff/correlator_schematic
+
+# pytest last, because the sizing tests read the figures of the signoff runs; each stage prints its time
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory ring-check || exit 1; \
 		echo "== ring-check: $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory signoff
+	@start=$$(date +%s); $(MAKE) --no-print-directory schematic-benches || exit 1; \
+		echo "== schematic-benches: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest || exit 1; \
 		echo "== pytest: $$(( $$(date +%s) - start )) s"
 
@@ -107,6 +119,12 @@ step-check:
 .PHONY: psrr-attribution
 psrr-attribution:
 	$(PYTHON) designs/correlator/study/psrr_attribution.py -j 2
+
+# outside CI: gain, current, hold and psrr at tt with Magic's supply resistance kept
+.PHONY: full-r
+full-r: annotated
+	$(PYTHON) scripts/annotate.py correlator --out build/annotated/full_r
+	signoff sim signoff/full_r.toml gain current hold psrr --corner tt --samples 0 -j 2 --out build/signoff/full_r
 
 update-netlists: netlists
 	cp build/netlists/*.spice netlists/

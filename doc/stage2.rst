@@ -38,7 +38,7 @@ No two of DUMP, INT and SHARE are high together, and every control starts low. W
 Rows at the corners
 -------------------
 
-These figures are from ``signoff run signoff/correlator.toml -j 3 --out build/signoff/lead.full1p`` on the schematic as committed with this page, at the 1 ps step. Every row is met at the four corners, and each still stands in signoff/pending because the correlator has no layout yet.
+These figures are from ``signoff run signoff/correlator.toml -j 3 --out build/signoff/lead.full1p`` on the schematic of step 5, at the 1 ps step, before the correlator had a layout and before its matched devices were split into the units that the layout draws. Every row was met at the four corners. The figures after extraction are under After extraction below.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +251,98 @@ The psrr bench runs two AC analyses at the operating point: one with INT, DUMP, 
 Before the mend the quad carried about 90 % of the current. The tail reference NGATE is set by an hv pmos from VDD, whose output resistance lets the ripple move I_T, and with it the quad's offset at rest, which is tens of millivolts at MID under mismatch. In the worst sample (10), copies of the study's deck for that sample (build/psrr_attribution/sample10/kit) with the netlist changed and run with ngspice showed where the current comes from. An ideal 1 uF capacitor on NGATE took the held-state current from 33.6 to 3.2 uA/V, a longer hv pmos (2 um instead of 0.5 um) only to 22 uA/V, and capacitors of 5 and 10 pF to 12.4 and 8.4 uA/V. The circuit now has an lv nmos gate capacitor of 100 um x 10 um (about 8 pF) on NGATE, which gave 7.8 uA/V in that sample. Over the 30 samples the median current fell from 11.1 to 3.3 uA/V and psrr_100m from -1.1 to 16.3 dB worst. What remains comes from the stage 2 pair and the quad about equally, through the supply's common mode at MID and the stage 2 bases. 35 dB needs about 1.6 uA/V in every sample, so the row stays missed with three recorded attempts: the gate clamp of the reset driver (DR25, step 3), the NGATE capacitor (this step), and the cascoded mirror and longer stage 2 tail of step 3, which did not move it.
 
 The check in tests/test_reading_checks.py compares the held-state AC figure with a transient of one reading with a 25 mV, 100 MHz ripple at four phases, with a bench resistor that unbalances stage 2 at tt. It reads 43.7 dB from the AC and 49.8 dB from the transient, 6.2 dB apart against its 6 dB bound, so it stays a listed miss.
+
+After extraction
+----------------
+
+The correlator is signed off on its extracted netlist (the Correlator layout page). The extracted figures below are from ``signoff run signoff/correlator.toml -j 7 --out build/signoff/lead.c5`` on the layout as committed with this page. The schematic figures at the corners are from ``signoff sim signoff/correlator.toml gain iso two_tone pulse hold carry current stress core --schematic --samples 0 -j 2`` on the same circuit. The schematic was not run again over the mismatch samples after the matched devices were split into drawn units, so the mismatch rows give the step 5 schematic figures of the section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Schematic tt / slow / fast / fast_hot
+     - Extracted tt / slow / fast / fast_hot
+   * - conv_gain_25g (dB)
+     - 15.2 / 12.2 / 17.6 / 13.1
+     - 7.67 / 1.68 / 12 / 4.63
+   * - gain_22g (dB)
+     - 0.294 / 0.48 / 0.198 / 0.256
+     - 1.62 / 2.21 / 1.25 / 1.74
+   * - gain_29g (dB)
+     - -0.448 / -0.721 / -0.305 / -0.394
+     - -2.18 / -3.03 / -1.69 / -2.36
+   * - isolation_25g (dB)
+     - 156 / 153 / 157 / 158
+     - 35.6 / 35.7 / 35.5 / 35.5
+   * - two_tone_rejection (dB)
+     - 81.2 / 82.3 / 79.4 / 79
+     - 40.5 / 35.3 / 44.7 / 36.3
+   * - hold
+     - 0.996 / 0.971 / 1.01 / 0.998
+     - 0.891 / 0.852 / 0.874 / -1
+   * - dump_residue (stretch) (%)
+     - 1.05 / 4.08 / 0.19 / 0.241
+     - 10.4 / 48.7 / 0.984 / 1000
+   * - carry_over (%)
+     - 2.62 / 7.94 / 4.68 / 2.06
+     - 9.55 / 21.4 / 4.78 / 1000
+   * - pulse_over_self (dB)
+     - 64.3 / 69.2 / 58.3 / 68.5
+     - 6.67 / 10.9 / 3.49 / -120
+   * - pulse reading (pulse_mv) (mV)
+     - 10.7 / 5.5 / 16.1 / 8
+     - 1.61 / 1.05 / 3.07 / -0.167
+   * - template-alone reading (self_mv) (mV)
+     - -0.00653 / 0.00191 / -0.0197 / -0.00301
+     - -0.748 / 0.3 / -2.05 / -1.8
+   * - supply_current (mA)
+     - 4.72 / 4.49 / 5 / 4.92
+     - 4.69 / 4.46 / 4.97 / 4.87
+   * - vce_hold (V)
+     - 1.18 / 1.08 / 1.27 / 1.2
+     - 1.13 / 1.03 / 1.21 / 1.16
+   * - vce_stress (V)
+     - 1.24 / 1.14 / 1.32 / 1.23
+     - 1.18 / 1.08 / 1.25 / 1.17
+   * - lv_stress (V)
+     - 1.26 / 1.27 / 1.26 / 1.28
+     - 1.28 / 1.29 / 1.27 / 1.29
+   * - core_template_offset (uV)
+     - 0 / 0 / 0 / 0
+     - 6.24 / 8.84 / 4.8 / 9.1
+   * - core_rf_offset (uV)
+     - 0 / 0 / 0 / 0
+     - 60.6 / 80.9 / 48 / 88.9
+   * - hold_mismatch
+     - worst 0.989, median 0.999 (step 5 schematic)
+     - worst -0.0415, median 0.973, best 1 (30 samples)
+   * - pulse_mismatch
+     - worst 7.6, median 20.7 (step 5 schematic)
+     - worst -21.6, median 5.11, best 27.7 (30 samples)
+   * - psrr_100m
+     - worst 16.3, median 25.6 (step 5 schematic)
+     - worst 8.08, median 12.7, best 19.6 (30 samples)
+
+Every figure of the table except the supply current and the largest voltages moves by more than 3 dB or 20 %. The causes, each seen in the waveforms of the pulse bench at tt or in the extracted netlist:
+
+- conv_gain_25g falls by 5 to 10 dB, and gain_29g reaches -3.03 dB at slow. The routes from the input capacitors to the core add 8 to 18 ohm to each base and Magic's capacitance to every input net, and at 25 GHz the base of four units is about 40 ohm.
+- isolation_25g and two_tone_rejection fall from above 150 and 80 dB, where the schematic is exactly symmetric, to 35 dB. The drawn P and N paths differ: the wiring resistance of RBN and TBN is 15 to 18 ohm against 8 to 14 ohm for RBP and TBP, because the N routes take more via landings.
+- The pulse reading falls from 5.5 to 16 mV to 1.0 to 3.1 mV. Stage 1 loses its gain as above, and X and the hold nodes carry 60 to 120 fF of wiring capacitance beside a C_h of 97 fF (H1P has 61 fF, 36 fF of it to the other hold nodes; XP has 120 fF, 35 fF of it to XN).
+- The template-alone reading grows from microvolts to 0.3 to 2.1 mV. The layout's asymmetry acts like a mismatch sample: each window holds 4 to 29 mV of template self-mixing, and the two windows differ by a few millivolts. Control lines routed beside OUTP and OUTN step the outputs by about 5 mV differentially when INT rises.
+- pulse_over_self, hold, carry_over and dump_residue follow from the two entries above, because the held pulse is now no larger than what the switches and the template leave. At fast_hot the reading is inverted, so those rows print their failure values.
+- The core's offset rows read 5 to 89 uV on the extracted netlist and 0 on the symmetric schematic, as on the Routing and wiring resistance page.
+
+Attempts after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt ran the whole ``signoff run signoff/correlator.toml`` on its layout, except where a paragraph names a run at tt.
+
+1. Blocks in bands, the input capacitors two bands above the core (``--out build/signoff/lead.c2``, with Magic's resistance on the supplies left out and on the bias nets kept): conv_gain_25g -1.4 dB tt and -10.2 dB slow, gain_29g -7.4 dB at slow, hold 0.71 to 0.93, pulse_over_self 0.1 to 1.3 dB. The base routes were over 100 um long and their hub sat on the bias resistors, so the RF current ran through the bias branch.
+2. The mirror-symmetric floorplan of the Correlator layout page, stars from the input capacitors, and widened signal branches (``--out build/signoff/lead.c3``): conv_gain_25g 1.6 dB worst, gain_22g and gain_29g met, isolation_25g 33 dB, pulse_over_self -3.6 to 6.5 dB, hold 0.11 to 0.59 and carry_over 13 to 35 % at three corners, and an inverted reading at fast_hot.
+3. Base buses and branches sized for three-cut landings instead of one 9 ohm cut, the stage 2 bases for two, and the stage 2 tail back at its sized fingers (the committed layout, ``--out build/signoff/lead.c5``): the figures of the table. pulse_over_self reached 28 dB at tt in a run of the pulse bench at tt before the tail was restored (``signoff sim signoff/correlator.toml gain pulse hold --corner tt``), and 6.7 dB in the committed run.
+
+A mend at the cause needs stage 2 drawn for its high-impedance nodes: X, the hold nodes and the outputs kept short and shielded from each other and from the control lines, and the P and N routes drawn as mirror images with equal landings. The schematic's sizing of g_m2 / C_h also has to take the wiring capacitance into account. Neither is done in this step.
 
 Step
 ----

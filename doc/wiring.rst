@@ -18,6 +18,8 @@ A pair of jobs can be drawn as mirror images about a vertical axis, both at the 
 
 ``tests/test_route.py`` runs the router on synthetic cells from ``tests/cases/route/``. The cases hold the narrow-width limit just below, at and just past it, a via landing at exactly three cuts' current and one past it, a landing with one cut removed, mirrored jobs, blocked pins, a planted short and a planted open (``tests/faults/route_short.patch`` and ``route_open.patch``), a bus landing hemmed in by other buses (horizontal and vertical), and space, notch and width checks of routed cases with their pins. One of those cases is generated (``trial_614.json``), and it held a 0.08 um same-net notch on Metal2 before the router closed such gaps.
 
+Three rules came in with the correlator's layout. A new via landing keeps the cut space to every cut already drawn, of any net and of the job's own earlier landings, and a landing whose cuts would come too close to another landing of the same job is left out, because its pad overlaps that landing's. Other nets keep off the layer above a pin no longer than 2 um, which is reached only by a via from above. And a job may carry a least wire width for a net whose resistance matters beyond its current. Such a job keeps the landing pads and cut counts of its current, so that it still lands on a narrow pin, and each via costs it ten times as much in the search. ``tests/test_route.py`` runs a case for each (``shared_landing.json``, ``reserved_pin.json``, and a widened job). The reserved-pin case fails with its rule switched off. The two cut-space cases pass with the cut rule switched off as well, so they do not yet catch the fault that the correlator met; the kit's DRC deck on the correlator does (V2.a and V3.b errors before the rule).
+
 Two limits are known. Wires of different nets are kept two grid tracks apart by the half-pitch margin, so the router is not dense. A wide Metal1 wire (1.2 mA needs 1.8 um) often finds no free node near a small pin, and routing then stops with an error naming the net.
 
 Emitter links of multiplier_core

@@ -53,7 +53,7 @@ def pin_labels(cell, metals=("Metal1", "Metal2", "Metal3", "Metal4")):
     return found
 
 
-def _cut_rules(cut):
+def cut_rules(cut):
     """Size, space, space inside arrays over 3 x 3, and endcap enclosure of a via layer."""
     if cut == "Via1":
         return tech.rule("V1.a"), tech.rule("V1.b"), tech.rule("V1.b1"), tech.rule("V1.c1")
@@ -96,7 +96,7 @@ def via_array(cell, cut, area, count):
     Cuts are laid in as many columns as fit across the wider side. An array over 3 x 3
     takes the wider space of rules V1.b1 and Vn.b1.
     """
-    size, space, array_space, enclosure = _cut_rules(cut)
+    size, space, array_space, enclosure = cut_rules(cut)
     left, bottom = _grid_ceil(area.left), _grid_ceil(area.bottom)
     right, top = _grid_floor(area.right), _grid_floor(area.top)
     width, height = right - left, top - bottom
@@ -126,7 +126,7 @@ def via_array(cell, cut, area, count):
 def single_cut(cell, cut, x, y):
     """One cut of its rule size centred as near (x, y) as the grid allows, for pads whose
     sides other than the endcaps hold only the smaller enclosure of rules V1.c and Vn.c."""
-    size = _cut_rules(cut)[0]
+    size = cut_rules(cut)[0]
     left, bottom = tech.snap(x - size / 2), tech.snap(y - size / 2)
     cut_box = db.DBox(left, bottom, tech.snap(left + size), tech.snap(bottom + size))
     add(cell, f"{cut}.drawing", cut_box)
@@ -135,7 +135,7 @@ def single_cut(cell, cut, x, y):
 
 def pad_size(cut, count=1):
     """Side of the smallest square pad that holds count cuts and meets the area rules."""
-    size, space, array_space, enclosure = _cut_rules(cut)
+    size, space, array_space, enclosure = cut_rules(cut)
     per_side = math.ceil(math.sqrt(count))
     if per_side > 3:
         space = array_space
@@ -166,3 +166,37 @@ def via_stack(cell, x, y, bottom, top, current, width=None, height=None):
         metal(cell, metal_below, pad)
         metal(cell, order[level + 1], pad)
         via_array(cell, cut, pad, count)
+
+
+def gate_contact_heights(activ_top):
+    """Heights above a MOS's Activ of its gate contacts and their Metal1 strap: the contacts' bottom,
+    the strap's bottom and top, and the top of the poly pad under the contacts."""
+    contact = tech.rule("Cnt.a")
+    endcap = tech.rule("M1.c1")
+    contact_bottom = activ_top + max(tech.rule("Cnt.e"), tech.rule("M1.b") + endcap)
+    return (contact_bottom, contact_bottom - endcap, contact_bottom + contact + endcap,
+            contact_bottom + contact + tech.rule("Cnt.d"))
+
+
+def labels(cell):
+    """Every text on a metal's label or pin layer of the cell itself."""
+    layout = cell.layout()
+    found = set()
+    for metal_name in tech.METALS:
+        layer, _ = tech.layer(f"{metal_name}.drawing")
+        for datatype in (2, 25):
+            index = layout.find_layer(layer, datatype)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    found.add(shape.text_string)
+    return found
+
+
+def missing_labels(cell, nets):
+    """Nets that have no label in the cell itself, in the order given."""
+    if cell is None:
+        raise ValueError("no cell to read labels from")
+    named = labels(cell)
+    return [net for net in nets if net not in named]

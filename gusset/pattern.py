@@ -30,11 +30,34 @@ def common_centroid(groups):
     middle, so at most one group may be odd.
     """
     _check_groups(groups)
-    names = list(groups)
-    odd = [name for name in names if groups[name] % 2]
+    odd = [name for name in groups if groups[name] % 2]
     if len(odd) > 1:
         raise PatternError(f"groups {', '.join(odd)} have odd unit counts; "
                            "one row can centre at most one of them")
+    half = _snake_half(groups)
+    return half + odd + list(reversed(half))
+
+
+def odd_pair(groups):
+    """Palindromic order of the even parts, with the odd units of exactly two groups side by side
+    in the middle.
+
+    Every even group stays centred. The first odd group's middle unit sits half a pitch left of
+    the centre and the second's half a pitch right, so a group of n units has its centroid
+    0.5 / n pitch off the centre, and two single units sit one pitch apart.
+    """
+    _check_groups(groups)
+    odd = [name for name in groups if groups[name] % 2]
+    if len(odd) != 2:
+        raise PatternError(f"an odd pair needs exactly two groups of odd unit count, not {len(odd)}"
+                           + (f" ({', '.join(odd)})" if odd else ""))
+    half = _snake_half(groups)
+    return half + odd + list(reversed(half))
+
+
+def _snake_half(groups):
+    """Half of each group's even part, laid forward, then backward, and so on."""
+    names = list(groups)
     remaining = {name: groups[name] // 2 for name in names}
     half = []
     forward = True
@@ -45,8 +68,30 @@ def common_centroid(groups):
                 half.append(name)
                 remaining[name] -= 1
         forward = not forward
-    middle = odd[:1]
-    return half + middle + list(reversed(half))
+    return half
+
+
+def check_order(order, groups):
+    """An explicit row order, refused unless it holds exactly each group's unit count and has
+    dummies only at its ends; returns it as a list."""
+    _check_groups(groups)
+    if isinstance(order, str) or not isinstance(order, (list, tuple)):
+        raise PatternError(f"order {order!r} is not a list of group names")
+    shown = " ".join(map(str, order))
+    unknown = sorted({repr(name) for name in order if not isinstance(name, str)
+                      or name != DUMMY and name not in groups})
+    if unknown:
+        raise PatternError(f"order {shown} names no group {', '.join(unknown)}; "
+                           f"it may hold {', '.join(groups)} and {DUMMY} for a dummy")
+    for name, count in groups.items():
+        found = sum(1 for slot in order if slot == name)
+        if found != count:
+            raise PatternError(f"order {shown} holds {found} units of {name}, not {count}")
+    units = [slot for slot, name in enumerate(order) if name != DUMMY]
+    inner = [slot for slot in range(units[0], units[-1] + 1) if order[slot] == DUMMY]
+    if inner:
+        raise PatternError(f"order {shown} has a dummy in slot {inner[0]}; dummies go at the ends only")
+    return list(order)
 
 
 def interdigitated(groups):

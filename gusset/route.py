@@ -18,6 +18,7 @@ SPACE = {"Metal1": tech.rule("M1.e"), "Metal2": tech.rule("Mn.e"),
 STEP_COST = 1.0
 WRONG_WAY_COST = 2.0
 VIA_COST = 4.0
+WIDE_VIA_FACTOR = 10.0
 
 # One grid serves all four layers because 0.45 um holds a minimum wire and the wide-line space
 # of the worst of them (Metal1 0.16 + 0.22 by M1.e, Metal2 to Metal4 0.20 + 0.24 by Mn.e).
@@ -31,6 +32,9 @@ STUB_CHOICES = 6
 
 # Rounds of same-net fill and mending
 TIDY_ROUNDS = 4
+
+# Pins up to this long (um) keep the layer above free of other nets
+RESERVED_PIN = 2.0
 
 
 class RouteError(ValueError):
@@ -49,6 +53,7 @@ class Job:
     net: str
     current: float
     pins: list
+    width: float = 0.0      # least wire width (um), for a net whose resistance matters beyond its current
 
 
 @dataclass
@@ -91,6 +96,39 @@ def _finite(*values):
                for value in values)
 
 
+def _apart(cuts):
+    """A job's cuts without the landings whose cuts would come closer than the cut space to an
+    earlier landing's on the same level. Such landings lie on overlapping pads, so the earlier
+    landing joins the same two metals."""
+    kept = []
+    taken = {}
+    for number in sorted({number for _, _, number in cuts}):
+        landing = [(level, box) for level, box, found in cuts if found == number]
+        clash = False
+        for level, box in landing:
+            space = _dbu(draw.cut_rules(tech.VIAS[LAYERS[level]])[1])
+            if not (taken.get(level, db.Region()) & db.Region(box.enlarged(space, space))).is_empty():
+                clash = True
+        if clash:
+            continue
+        for level, box in landing:
+            taken.setdefault(level, db.Region()).insert(box)
+            kept.append((level, box, number))
+    return kept
+
+
+def _short(pin):
+    """A pin no longer than RESERVED_PIN on its long side."""
+    return max(pin.box.width(), pin.box.height()) <= RESERVED_PIN + 1e-9
+
+
+def _cut_reach(level):
+    """How far a landing pad's edge may come to a cut of its via level, in database units: the cut
+    space less the endcap, because the pad's own cuts sit that far inside it."""
+    _, space, _, enclosure = draw.cut_rules(tech.VIAS[LAYERS[level]])
+    return _dbu(space) - _dbu(enclosure)
+
+
 def _validate(jobs):
     if not jobs:
         raise RouteError("no jobs given")
@@ -104,6 +142,8 @@ def _validate(jobs):
         if job.name in names:
             raise RouteError(f"{label}: the job name is used twice")
         names.add(job.name)
+        if not _finite(job.width) or job.width < 0:
+            raise RouteError(f"{label}: width {job.width!r} must be a number of um, zero or more")
         if not _finite(job.current) or job.current < 0:
             raise RouteError(f"{label}: current {job.current!r} must be a number of amperes, zero or more")
         if not isinstance(job.pins, (list, tuple)) or len(job.pins) < 2:
@@ -309,6 +349,7 @@ class _Plan:
     foreign: list = None        # Region per metal
     wire: bytearray = None      # blocked nodes per metal
     via: bytearray = None       # blocked nodes per via level
+    base: list = None           # dbu per metal that the current alone needs
 
 
 class _Router:
@@ -335,6 +376,7 @@ class _Router:
         # read existing nets under the pins
         self.l2n, self.metals = _extract(cell)
         self.existing = [_flat(cell, f"{metal}.drawing") for metal in LAYERS]
+        self.cuts = [_flat(cell, f"{tech.VIAS[metal]}.drawing") for metal in LAYERS[:-1]]
         flat = dict(zip(LAYERS, self.existing))
         own = {}
         for job in jobs:
@@ -410,7 +452,10 @@ class _Router:
             raise RouteError(f"net {job.net} (job {job.name}): {error}") from None
         pads = [max(_even(draw.pad_size(tech.VIAS[LAYERS[level]], counts[level])), widths[level], widths[level + 1])
                 for level in range(len(LAYERS) - 1)]
-        plan = _Plan(job, current, widths, pads, counts)
+
+        # A wire widened for its resistance keeps the landing pads of its current, so that it still
+        # lands on a narrow pin.
+        plan = _Plan(job, current, [max(width, _even(job.width)) for width in widths], pads, counts, base=widths)
         plan.foreign = self._foreign(job)
         plan.wire, plan.via = self._blocked(plan)
         return plan
@@ -426,6 +471,11 @@ class _Router:
                 if other.net != job.net:
                     for pin in other.pins:
                         if pin.metal == metal:
+                            region.insert(_pin_box(pin))
+
+                        # A short pin is reached by a via from above, so other nets keep off
+                        # the layer above it.
+                        elif level and pin.metal == LAYERS[level - 1] and _short(pin):
                             region.insert(_pin_box(pin))
             if extra is not None:
                 region += extra[level]
@@ -447,6 +497,11 @@ class _Router:
             for metal_level in (level, level + 1):
                 grow = _dbu(SPACE[LAYERS[metal_level]]) + plan.pads[level] // 2 + half
                 self._mark(via, level, pieces[metal_level], grow)
+
+            # Cuts of any net, those already routed included, keep the cut space from a new
+            # landing, because a cut that overlaps another in part is no legal cut.
+            boxes = [piece.bbox() for piece in self.cuts[level].each()]
+            self._mark(via, level, boxes, _cut_reach(level) + plan.pads[level] // 2)
         return wire, via
 
     def _mark(self, array, level, boxes, grow):
@@ -585,12 +640,18 @@ class _Router:
             pad = _span(place(centre, middle), place(centre, middle), pad_half)
             upper = [_span(place(along, across), place(along, middle), upper_half),
                      _span(place(along, middle), place(centre, middle), upper_half)]
-            if clear(level, pad, window) and all(clear(level + 1, shape, window) for shape in [pad] + upper):
+            if clear(level, pad, window) and all(clear(level + 1, shape, window) for shape in [pad] + upper) \
+                    and self._cut_clear(level, pad):
                 distance = abs(across - middle) + abs(along - centre)
                 found[index] = (cost, (level, pad, distance, upper))
                 if len(found) == STUB_CHOICES:
                     break
         return found
+
+    def _cut_clear(self, level, pad):
+        """Whether a landing pad keeps the cut space to every cut on its via level."""
+        reach = _cut_reach(level)
+        return (self.cuts[level] & db.Region(pad.enlarged(reach, reach))).is_empty()
 
     def _clearance(self, plans):
         """A test that a stub keeps the wide space to every foreign shape, for a job and its mirror,
@@ -630,6 +691,9 @@ class _Router:
             return (max(low_x - column, 0, column - high_x) + max(low_y - row, 0, row - high_y)) * STEP_COST \
                 + max(low_level - level, 0, level - high_level) * VIA_COST
 
+        # A wire widened for its resistance keeps the cuts of its current, so its vias cost more
+        via_cost = VIA_COST * (WIDE_VIA_FACTOR if plan.job.width > 0 else 1)
+
         best, parent, heap = {}, {}, []
         for index, cost in sorted(sources.items()):
             best[index], parent[index] = cost, None
@@ -660,9 +724,9 @@ class _Router:
             if row < self.ny - 1:
                 steps.append((index + nx, across, wire))
             if level < len(LAYERS) - 1 and not via[level * plane + rest]:
-                steps.append((index + plane, VIA_COST, None))
+                steps.append((index + plane, via_cost, None))
             if level > 0 and not via[(level - 1) * plane + rest]:
-                steps.append((index - plane, VIA_COST, None))
+                steps.append((index - plane, via_cost, None))
             for neighbour, step, blocked in steps:
                 if blocked is not None and blocked[neighbour]:
                     continue
@@ -777,7 +841,7 @@ class _Router:
             for box in draw.via_array(self.scratch_cell, cut, pad.to_dtype(tech.DBU), plan.counts[level]):
                 cuts.append((level, box.to_itype(tech.DBU), number))
         self.scratch_cell.clear()
-        return [region.merged() for region in regions], cuts, lengths
+        return [region.merged() for region in regions], _apart(cuts), lengths
 
     def _fill(self, plan, regions):
         """Close gaps under the wide space between a job's shapes and its own net, which the
@@ -806,7 +870,7 @@ class _Router:
         grid = _dbu(tech.rule("grid"))
         mended = []
         for level, region in enumerate(regions):
-            width = plan.widths[level]
+            width = plan.base[level]
             others = self.own_shapes[plan.job.net][level] + self.routed.get(plan.job.net, [db.Region()] * 4)[level]
             smallest = _dbu(tech.WIRE_LIMITS[LAYERS[level]].min_width)
             for _ in range(3):
@@ -882,6 +946,7 @@ class _Router:
         for level, box, number in cuts:
             index = layout.layer(*tech.layer(f"{tech.VIAS[LAYERS[level]]}.drawing"))
             target.shapes(index).insert(box, layout.properties_id({"job": job.name, "landing": number}))
+            self.cuts[level].insert(box)
         shapes = self.routed.setdefault(job.net, [db.Region() for _ in LAYERS])
         for level, region in enumerate(regions):
             shapes[level] += region

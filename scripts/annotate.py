@@ -13,11 +13,21 @@ from gusset import device, tech, wiring  # noqa: E402
 GENERATOR = "scripts/annotate.py"
 
 
-def annotate_cell(cell, gds_dir, extracted_dir, out, bulk):
+def annotate_cell(cell, gds_dir, extracted_dir, out, bulk, ideal=()):
     gds = os.path.join(gds_dir, f"{cell}.gds")
     magic = os.path.join(extracted_dir, f"{cell}.spice")
     drawn = wiring.extract_gds(gds, cell, bulk)
-    text = wiring.annotate(wiring.read_text(magic), drawn, cell, magic, GENERATOR)
+    magic_text = wiring.read_text(magic)
+    notes = []
+    if ideal:
+        magic_text, dropped = wiring.ideal_nets(magic_text, cell, ideal)
+        notes.append(f"* Magic's {dropped} resistors on {', '.join(ideal)} are left out: those nets are ideal "
+                     "in resistance and keep their capacitance")
+        print(f"{cell}: {dropped} resistors of Magic on {', '.join(ideal)} left out")
+    text = wiring.annotate(magic_text, drawn, cell, magic, GENERATOR)
+    if notes:
+        first, rest = text.split("\n", 1)
+        text = "\n".join([first] + notes + [rest])
 
     # write the netlist and the table of terminals
     os.makedirs(out, exist_ok=True)
@@ -68,6 +78,8 @@ def main():
     parser.add_argument("--extracted-dir", default=os.path.join(ROOT, "build", "extracted"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "annotated"))
     parser.add_argument("--bulk", default="VSS", help="net whose HBT terminals carry no DC current")
+    parser.add_argument("--ideal", nargs="+", default=[], metavar="NET",
+                        help="nets whose resistors in Magic's netlist are left out")
     args = parser.parse_args()
     if not args.cells:
         print("annotate: no cell given")
@@ -76,7 +88,7 @@ def main():
     failed = 0
     for cell in args.cells:
         try:
-            annotate_cell(cell, args.gds_dir, args.extracted_dir, args.out, args.bulk)
+            annotate_cell(cell, args.gds_dir, args.extracted_dir, args.out, args.bulk, args.ideal)
         except (wiring.WiringError, device.DeviceError, tech.TechError, RuntimeError) as error:
             print(f"FAIL {cell}: {error}")
             failed += 1

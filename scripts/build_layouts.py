@@ -1,5 +1,6 @@
 """Layout build"""
 
+import json
 import os
 import sys
 
@@ -26,6 +27,11 @@ def build(name, folder):
     layout.write(path)
     box = top.dbbox()
     print(f"built {path}: {box.width():.2f} x {box.height():.2f} um")
+
+    # keep the matched groups' centroids for their test
+    if name == "correlator":
+        with open(os.path.join(folder, f"{name}.matched.json"), "w") as handle:
+            json.dump(correlator_layout.MATCHED, handle, indent=1)
 
     # report what the router drew
     routing = correlator_layout.ROUTING.get(name)

@@ -10,6 +10,7 @@ from designs.correlator import sizing
 from designs.correlator.circuit import correlator, multiplier_core
 from designs.primitives import cells
 from gusset import views
+from gusset.device import to_um
 from gusset.circuit import Circuit, CircuitError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -90,12 +91,18 @@ def test_correlator_front_end():
         assert capacitor.pcell == "cmim" and capacitor.pins == {"PLUS": port, "MINUS": base}
 
     # thin oxide only where every terminal stays near ground: the tails, stage 2's low side and its switches
-    thin = {instance.name for instance in circuit.instances if instance.pcell in ("nmos", "pmos")}
+    thin = {instance.device for instance in circuit.instances if instance.pcell in ("nmos", "pmos")}
     assert {"MTAIL", "MTDIODE", "MS2TAIL", "MSXP", "MSXN", "MDOUTP", "MDOUTN", "MWSP", "MWSN", "MWXP",
             "MWXN"} <= thin
     for sink in ("MSINKP", "MSINKN", "MLP", "MLN", "MOUTP", "MOUTN", "MRXP", "MRXN", "MINTB", "MPINTB"):
         assert circuit.device(sink)[0].pcell in ("nmosHV", "pmosHV")
-    assert circuit.device("MTAIL")[0].params == sizing.TAIL
+
+    # matched devices are drawn as unit fingers that add up to the sized device
+    for name, sized in (("MTAIL", sizing.TAIL), ("MS2TAIL", sizing.STAGE2_TAIL), ("MPREPLICA", sizing.REPLICA_SOURCE),
+                        ("MSINKP", sizing.FOLLOWER_SINK), ("MOUTP", sizing.MIRROR_OUTPUT), ("MSXN", sizing.OUTPUT_SINK)):
+        units = circuit.device(name)
+        assert sum(to_um(unit.params["w"]) for unit in units) == pytest.approx(to_um(sized["w"])), name
+        assert {unit.params["l"] for unit in units} == {sized["l"]}, name
 
     # thin-oxide pmos sit in wells at their own source, never at VDD
     for instance in circuit.instances:
@@ -116,7 +123,9 @@ def test_stage2_windows_and_polarity():
 
     # both pairs alike, each node on its own C_h, and SHARE joins the P sides to OUTP and the N sides to OUTN
     for node in ("H1P", "H1N", "H2P", "H2N"):
-        assert circuit.device(f"C{node}")[0].params == sizing.HOLD_CAPACITOR
+        units = circuit.device(f"C{node}")
+        area = sum(to_um(unit.params["w"]) * to_um(unit.params["l"]) for unit in units)
+        assert area == pytest.approx(to_um(sizing.HOLD_CAPACITOR["w"]) * to_um(sizing.HOLD_CAPACITOR["l"]))
         assert pins(circuit, f"C{node}", "PLUS") == {node}
         assert pins(circuit, f"MSH{node}", "G") == {"SHARE"}
         assert pins(circuit, f"MSH{node}", "S") == {"OUT" + node[-1]}

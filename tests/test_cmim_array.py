@@ -6,13 +6,14 @@ import re
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from tools import klayout, ngspice_models
 
 from designs.correlator import sizing
 from designs.primitives.benches import cmim_ratio
-from gusset import device, pattern, tech, views
+from gusset import device, draw, pattern, route, tech, views
 from gusset.primitives import cmim_array
 from gusset.primitives.cmim_array import ArrayError
 
@@ -104,7 +105,11 @@ BAD = {
     "unknown_keyword": ({"units": 4, "nosuch": 1}, ("nosuch", "unknown")),
     "reserved_group": ({"units": {"A": 2, "COM": 2}}, ("COM", "kept")),
     "dummy_group": ({"units": {"A": 2, "X": 2}}, ("'X'", "kept")),
-    "three_groups": ({"units": {"A": 2, "B": 2, "C": 2}}, ("two groups", "3")),
+    "one_group": ({"units": {"A": 4}}, ("two or four groups", "not 1")),
+    "three_groups": ({"units": {"A": 2, "B": 2, "C": 2}}, ("two or four groups", "not 3")),
+    "five_groups": ({"units": {name: 2 for name in "ABCDE"}}, ("two or four groups", "not 5")),
+    "four_two_odd": ({"units": {"A": 1, "B": 1, "C": 2, "D": 2}}, ("A, B", "odd")),
+    "four_reserved": ({"units": {"A": 2, "B": 2, "C": 2, "VSS": 2}}, ("'VSS'", "kept")),
     "bad_group_name": ({"units": {"A": 2, "B-1": 2}}, ("'B-1'", "net name")),
     "float_side": ({"units": 4, "w": 4.0}, ("'4u'", "4.0")),
     "small_side": ({"units": 4, "w": "2u"}, ("2u", "tab")),
@@ -323,3 +328,248 @@ def test_no_run_log(tmp_path):
     environment["SIGNOFF_DIR"] = str(tmp_path)
     result = subprocess.run([sys.executable, POST], env=environment, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# Four groups
+
+HOLD = {node: 4 for node in ("H1P", "H1N", "H2P", "H2N")}
+FOUR_PORTS = list(HOLD) + ["COM", "VSS"]
+
+
+def test_four_groups_tile_the_latin_square():
+    spec = cmim_array.spec("hold4", units=HOLD, w="4u", l="4u")
+    for row in spec.grid:
+        print(" ".join(row))
+    assert (spec.rows, spec.columns) == (4, 4)
+    assert_centred(spec)
+    names = list(HOLD)
+    assert spec.grid == [[names[index] for index in row] for row in cmim_array.LATIN]
+    for index in range(4):
+        assert sorted(spec.grid[index]) == sorted(names)
+        assert sorted(row[index] for row in spec.grid) == sorted(names)
+
+    # one corner, two edge slots and one inner slot a group
+    for group in names:
+        slots = [(row, column) for row in range(4) for column in range(4) if spec.grid[row][column] == group]
+        outer = [sum(1 for place in (row, column) if place in (0, 3)) for row, column in slots]
+        assert sorted(outer) == [0, 1, 1, 2], (group, slots)
+
+
+def test_four_groups_of_eight_tile_two_squares():
+    spec = cmim_array.spec("hold8", units={name: 8 for name in "ABCD"}, w="4u", l="4u")
+    assert (spec.rows, spec.columns) == (4, 8)
+    assert_centred(spec)
+    assert [row[:4] for row in spec.grid] == [row[4:] for row in spec.grid]
+
+
+@pytest.mark.parametrize("units", [{"A": 2, "B": 2, "C": 2, "D": 2}, {"A": 2, "B": 2, "C": 4, "D": 4},
+                                   {"A": 4, "B": 4, "C": 2, "D": 2}], ids=["two_each", "c4_d4", "a4_b4"])
+def test_four_groups_folded(units):
+    spec = cmim_array.spec("folded", units=units, w="4u", l="4u")
+    print(f"{units}: {spec.rows} x {spec.columns}")
+    assert_centred(spec)
+    assert cmim_array.circuit(spec).ports == list(units) + ["COM", "VSS"]
+
+
+def test_four_single_units_refused():
+    with pytest.raises(ArrayError, match="A, B, C, D have odd unit counts"):
+        cmim_array.spec("ones", units={name: 1 for name in "ABCD"}, w="4u", l="4u", rows=2)
+
+
+def test_dummies_renamed_beside_a_group_named_d():
+    circuit = cmim_array.circuit(cmim_array.spec("abcd", units={name: 2 for name in "ABCD"}, w="4u", l="4u"))
+    names = [instance.name for instance in circuit.instances]
+    assert len(names) == len(set(names))
+    assert [name for name in names if name.startswith("D")][:3] == ["D1", "D2", "DUMMY1"]
+
+
+# Single capacitors
+
+def test_single_circuit():
+    spec = cmim_array.single_spec("cint", w="8u", l="8u")
+    circuit = cmim_array.single_circuit(spec)
+    text = views.spice(circuit, "tests/test_cmim_array.py")
+    print(text)
+    assert circuit.ports == ["PLUS", "MINUS"]
+    assert [line for line in text.splitlines() if line.startswith("X")] == ["XC1 PLUS MINUS cap_cmim w=8u l=8u"]
+
+
+BAD_SINGLE = {
+    "small_side": ({"w": "2u"}, ("2u", "tab")),
+    "huge": ({"w": "76u", "l": "76u"}, ("MIM.g",)),
+    "float_side": ({"w": 8.0}, ("'4u'", "8.0")),
+    "garbled_side": ({"l": "eightu"}, ("eightu",)),
+    "off_grid": ({"w": "8.005u"}, ("8.005u", "10 nm")),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_SINGLE))
+def test_bad_single(case):
+    changed, words = BAD_SINGLE[case]
+    sizes = {"w": "8u", "l": "8u"}
+    sizes.update(changed)
+    with pytest.raises(ArrayError) as caught:
+        cmim_array.single_spec("bad", **sizes)
+    for word in words:
+        assert word in str(caught.value), str(caught.value)
+
+
+def test_single_at_the_area_limit():
+    # 75u x 75u is exactly MIM.g; 75.01u is just past it
+    cmim_array.single_spec("largest", w="75u", l="75u")
+    with pytest.raises(ArrayError, match="MIM.g"):
+        cmim_array.single_spec("past", w="75.01u", l="75u")
+
+
+def test_unnamed_single():
+    with pytest.raises(ArrayError, match="cell name"):
+        cmim_array.single_spec("", w="8u", l="8u")
+
+
+# Drawn four-group arrays and single capacitors
+
+FOUR = {
+    "hold4": {"units": HOLD, "w": "4u", "l": "4u"},
+    "quad_c4_d4": {"units": {"A": 2, "B": 2, "C": 4, "D": 4}, "w": "4u", "l": "4u"},
+    "quad_a4_b4": {"units": {"A": 4, "B": 4, "C": 2, "D": 2}, "w": "4u", "l": "4u"},
+}
+SINGLE = {"coupling": {"w": "36.5u", "l": "36.5u"}, "integrator": {"w": "8u", "l": "8u"}}
+
+DRIVER = """\
+import json
+import sys
+
+sys.path.insert(0, root)
+from gusset import device
+from gusset.primitives import cmim_array
+
+cases = json.load(open(specs))
+result = {}
+for kind, make_spec, make_draw in (("four", cmim_array.spec, cmim_array.draw),
+                                   ("single", cmim_array.single_spec, cmim_array.draw_single)):
+    for name, sizes in cases[kind].items():
+        layout = device.new_layout()
+        made = make_draw(layout, device.Library(layout), make_spec(name, **sizes))
+        layout.write(name + ".gds")
+        result[name] = {
+            "units": {group: [[point.x, point.y] for point in points] for group, points in made.units.items()},
+            "pins": {net: [metal_name, [pin.left, pin.bottom, pin.right, pin.top]]
+                     for net, (metal_name, pin) in made.pins.items()},
+            "rings": len(made.rings),
+            "size": [made.cell.dbbox().width(), made.cell.dbbox().height()],
+        }
+        print("drew", name, "%.2f x %.2f um" % tuple(result[name]["size"]))
+json.dump(result, open(out, "w"), indent=1)
+"""
+
+
+@pytest.fixture(scope="module")
+def correlator_drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cmim_correlator")
+    (folder / "specs.json").write_text(json.dumps({"four": FOUR, "single": SINGLE}))
+    (folder / "driver.py").write_text(DRIVER)
+    klayout(folder, str(folder / "driver.py"), root=ROOT, specs=folder / "specs.json", out=folder / "drawn.json")
+    return folder, json.loads((folder / "drawn.json").read_text())
+
+
+def read_cell(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def probe(l2n, metals, metal_name, x, y):
+    net = l2n.probe_net(metals[metal_name], db.DPoint(x, y))
+    assert net is not None, (metal_name, x, y)
+    return net
+
+
+@pytest.mark.parametrize("name", sorted(FOUR))
+def test_four_group_centroids(correlator_drawn, name):
+    folder, drawn = correlator_drawn
+    cell = drawn[name]
+    points = [point for group in cell["units"].values() for point in group]
+    centre_x = (min(x for x, _ in points) + max(x for x, _ in points)) / 2
+    centre_y = (min(y for _, y in points) + max(y for _, y in points)) / 2
+    print(f"{name}: {cell['size'][0]:.2f} x {cell['size'][1]:.2f} um")
+    assert sorted(group for group in cell["units"] if group != pattern.DUMMY) == sorted(FOUR[name]["units"])
+    for group, units in cell["units"].items():
+        if group == pattern.DUMMY:
+            continue
+        assert len(units) == FOUR[name]["units"][group]
+        x = sum(point[0] for point in units) / len(units)
+        y = sum(point[1] for point in units) / len(units)
+        assert abs(x - centre_x) <= tech.DBU and abs(y - centre_y) <= tech.DBU, (group, x, y, centre_x, centre_y)
+
+
+@pytest.mark.parametrize("name", sorted(FOUR))
+def test_four_group_wiring(correlator_drawn, name):
+    folder, drawn = correlator_drawn
+    cell = drawn[name]
+    layout, top = read_cell(folder / f"{name}.gds")
+    l2n, metals = route._extract(top)
+
+    # each pin on Metal4, every unit's top plate on its group's pin and its bottom plate on COM
+    nets = {}
+    for net, (metal_name, (left, bottom, right, top_edge)) in cell["pins"].items():
+        assert metal_name == "Metal4", net
+        nets[net] = probe(l2n, metals, metal_name, (left + right) / 2, (bottom + top_edge) / 2).cluster_id
+    assert sorted(nets) == sorted(list(FOUR[name]["units"]) + ["COM", "VSS"])
+    assert len(set(nets.values())) == len(nets), nets
+    for group, units in cell["units"].items():
+        for x, y in units:
+            plate = probe(l2n, metals, "TopMetal1", x, y).cluster_id
+            assert plate == nets["VSS" if group == pattern.DUMMY else group], (group, x, y)
+            assert probe(l2n, metals, "Metal5", x, y).cluster_id == nets["COM" if group != pattern.DUMMY else "VSS"]
+
+    # the groups of the hold array run alike: equal Metal3 and Metal4 areas and cut counts
+    if name != "hold4":
+        return
+    found = {}
+    for group in FOUR[name]["units"]:
+        left, bottom, right, top_edge = cell["pins"][group][1]
+        net = probe(l2n, metals, "Metal4", (left + right) / 2, (bottom + top_edge) / 2)
+        found[group] = {layer: round(l2n.shapes_of_net(net, metals[layer], True).area() * tech.DBU ** 2, 6)
+                        for layer in ("Metal3", "Metal4", "Via3", "Via4")}
+    print(found)
+    first = next(iter(found.values()))
+    assert all(values == first for values in found.values()), found
+
+
+def cuts_inside(top, cut, pin):
+    index = top.layout().find_layer(*tech.layer(f"{cut}.drawing"))
+    region = db.Region(top.begin_shapes_rec(index))
+    return region.count(), region.inside(db.Region(db.DBox(*pin).to_itype(tech.DBU))).count()
+
+
+@pytest.mark.parametrize("name", sorted(SINGLE))
+def test_single_plates_on_metal4(correlator_drawn, name):
+    folder, drawn = correlator_drawn
+    cell = drawn[name]
+    layout, top = read_cell(folder / f"{name}.gds")
+    l2n, metals = route._extract(top)
+    assert cell["rings"] == 0
+    assert sorted(cell["pins"]) == ["MINUS", "PLUS"]
+    nets = {}
+    for net, (metal_name, (left, bottom, right, top_edge)) in cell["pins"].items():
+        assert metal_name == "Metal4", net
+        nets[net] = probe(l2n, metals, metal_name, (left + right) / 2, (bottom + top_edge) / 2).cluster_id
+    assert nets["PLUS"] != nets["MINUS"]
+
+    # the top plate is PLUS and the bottom plate MINUS, probed at the MIM's centre
+    side = device.to_um(SINGLE[name]["w"]) / 2
+    assert probe(l2n, metals, "TopMetal1", side, side).cluster_id == nets["PLUS"]
+    assert probe(l2n, metals, "Metal5", side, side).cluster_id == nets["MINUS"]
+    texts = sorted((label["text"], label["metal"], len(label["pin"])) for label in draw.pin_labels(top))
+    assert texts == [("MINUS", "Metal4", 1), ("PLUS", "Metal4", 1)]
+
+    # resistance of the cuts from each plate to Metal4
+    top_vias, _ = cuts_inside(top, "TopVia1", cell["pins"]["PLUS"][1])
+    via4, under_plus = cuts_inside(top, "Via4", cell["pins"]["PLUS"][1])
+    plus = tech.CUT_RESISTANCE["TopVia1"] / top_vias + tech.CUT_RESISTANCE["Via4"] / under_plus
+    minus = tech.CUT_RESISTANCE["Via4"] / (via4 - under_plus)
+    print(f"{name}: {cell['size'][0]:.2f} x {cell['size'][1]:.2f} um, {top_vias} TopVia1 and {under_plus} Via4 "
+          f"on PLUS ({plus:.3f} ohm), {via4 - under_plus} Via4 on MINUS ({minus:.3f} ohm)")
+    if name == "coupling":
+        assert plus < 0.2 and minus < 0.1
+    assert plus < 1.0 and minus < 0.5

@@ -73,7 +73,14 @@ def test_size_specs(name):
 BAD = {
     "zero_reference": ({"reference": 0}, ("IN", "at least 1")),
     "negative_output": ({"outputs": [-2]}, ("OUT", "at least 1")),
-    "two_odd_groups": ({"reference": 1, "outputs": [3]}, ("IN", "OUT", "odd")),
+    "three_odd_groups": ({"reference": 1, "outputs": [3, 5]}, ("IN, OUT1, OUT2", "odd", "explicit order")),
+    "order_one_short": ({"outputs": [2], "order": ["X", "IN", "OUT", "IN", "X"]}, ("1 units of OUT", "not 2")),
+    "order_one_over": ({"outputs": [2], "order": ["IN", "OUT", "OUT", "OUT", "IN"]},
+                       ("3 units of OUT", "not 2")),
+    "order_unknown_port": ({"outputs": [2], "order": ["IN", "OUT", "OUT2", "IN"]}, ("'OUT2'", "no group")),
+    "order_inner_dummy": ({"outputs": [2], "order": ["IN", "OUT", "X", "OUT", "IN"]}, ("slot 2", "ends")),
+    "order_as_text": ({"order": "X IN OUT X"}, ("not a list",)),
+    "short_hv_nmos": ({"pcell": "nmosHV", "l": "0.44u"}, ("l = 0.44u", "0.45")),
     "float_count": ({"outputs": [2.0]}, ("OUT", "not an integer")),
     "string_count": ({"reference": "2"}, ("IN", "not an integer")),
     "boolean_count": ({"reference": True}, ("IN", "not an integer")),
@@ -375,3 +382,108 @@ def test_schematic_ratio_at_tt(tmp_path):
     found = measure.parse_figures(text, ["ratio", "output"])
     assert found["ratio"] == pytest.approx(3.0, rel=0.05), text
     assert found["output"] == pytest.approx(150e-6, rel=0.05), text
+
+
+# Correlator mirrors: an hv nmos mirror with two odd groups, seven outputs, and outputs far apart
+
+CORRELATOR = {
+    "ibias": {"pcell": "nmosHV", "w": "4u", "l": "0.5u", "reference": 1, "outputs": [4, 4, 1]},
+    "pgate": {"pcell": "pmosHV", "w": "5u", "l": "0.5u", "reference": 4, "outputs": [16, 4, 4, 4, 4, 8, 16]},
+    "ngate_2u": {"pcell": "nmos", "w": "2u", "l": "1u", "reference": 3, "outputs": [120, 18]},
+    "ngate_6u": {"pcell": "nmos", "w": "6u", "l": "1u", "reference": 1, "outputs": [40, 6]},
+}
+
+
+def test_hv_nmos_at_its_shortest_channel():
+    spec = mirror.spec("hv", pcell="nmosHV", l="0.45u")
+    assert spec.rail == "VSS"
+    assert mirror.RINGS["nmosHV"] == "substrate_ring"
+    lines = [line.split() for line in views.spice(mirror.circuit(spec), "tests/test_mirror.py").splitlines()
+             if line.startswith("X")]
+    assert all(fields[4] == "VSS" and fields[5] == "sg13_hv_nmos" for fields in lines)
+
+
+def test_two_odd_groups_pair_about_the_centre():
+    spec = mirror.spec("ibias", **CORRELATOR["ibias"])
+    print("ibias order:", " ".join(spec.order))
+    assert spec.order == "X OUT1 OUT2 OUT2 OUT1 IN OUT3 OUT1 OUT2 OUT2 OUT1 X".split()
+    assert spec.offsets() == {"IN": -0.5, "OUT1": 0.0, "OUT2": 0.0, "OUT3": 0.5}
+
+
+def test_two_odd_groups_either_way_round():
+    spec = mirror.spec("odd", reference=4, outputs=[3, 1])
+    offsets = spec.offsets()
+    print("offsets:", offsets)
+    assert offsets["IN"] == 0.0
+    assert offsets["OUT1"] == pytest.approx(-0.5 / 3)
+    assert offsets["OUT2"] == pytest.approx(0.5)
+
+
+def test_explicit_order_kept():
+    order = ["X", "OUT1", "IN", "OUT2", "X"]
+    spec = mirror.spec("given", reference=1, outputs=[1, 1], order=order)
+    assert spec.order == order
+    assert spec.offsets() == {"OUT1": -1.0, "IN": 0.0, "OUT2": 1.0}
+
+
+@pytest.mark.parametrize("name", sorted(CORRELATOR))
+def test_correlator_specs(name):
+    spec = mirror.spec(name, **CORRELATOR[name])
+    offsets = spec.offsets()
+    odd = [port for port, count in spec.groups.items() if count % 2]
+    assert all(offsets[port] == 0.0 for port in spec.groups if port not in odd or len(odd) == 1), offsets
+    assert len(spec.order) == sum(spec.groups.values()) + 2
+
+
+DRIVER = """\
+import json
+import sys
+
+sys.path.insert(0, root)
+from gusset import device, draw
+from gusset.primitives import mirror
+
+result = {}
+for name, sizes in json.load(open(specs)).items():
+    layout = device.new_layout()
+    spec = mirror.spec(name, **sizes)
+    made = mirror.draw(layout, device.Library(layout), spec)
+    centre = made.centre()
+    units = [instance.dbbox() for instance in made.cell.each_inst() if instance.cell.is_pcell_variant()]
+    pitch = sorted(box.left for box in units)
+    result[name] = {
+        "centre": [centre.x, centre.y],
+        "centroids": {group: [point.x, point.y] for group, point in made.centroids().items()},
+        "pitch": pitch[1] - pitch[0],
+        "ring": {"net": made.rings[0].net, "kind": made.rings[0].kind,
+                 "inside": all(box.inside(made.rings[0].inner) for box in units)},
+        "labels": sorted(label["text"] for label in draw.pin_labels(made.cell)),
+        "size": [made.cell.dbbox().width(), made.cell.dbbox().height()],
+    }
+    print("drew", name, "%.2f x %.2f um" % tuple(result[name]["size"]))
+json.dump(result, open(out, "w"), indent=1)
+"""
+
+
+@pytest.fixture(scope="module")
+def correlator_drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("correlator_mirrors")
+    (folder / "specs.json").write_text(json.dumps(CORRELATOR))
+    (folder / "driver.py").write_text(DRIVER)
+    klayout(folder, str(folder / "driver.py"), root=ROOT, specs=folder / "specs.json", out=folder / "drawn.json")
+    return json.loads((folder / "drawn.json").read_text())
+
+
+@pytest.mark.parametrize("name", sorted(CORRELATOR))
+def test_correlator_mirror_drawn(correlator_drawn, name):
+    cell = correlator_drawn[name]
+    spec = mirror.spec(name, **CORRELATOR[name])
+    print(f"{name}: {cell['size'][0]:.2f} x {cell['size'][1]:.2f} um, pitch {cell['pitch']:.3f} um")
+    assert cell["labels"] == sorted(spec.ports)
+    assert cell["ring"] == {"net": spec.rail, "kind": "nwell" if spec.pcell == "pmosHV" else "substrate",
+                            "inside": True}
+    centre_x, centre_y = cell["centre"]
+    for group, (x, y) in cell["centroids"].items():
+        expected = centre_x + spec.offsets()[group] * cell["pitch"]
+        assert abs(x - expected) <= tech.DBU, (group, x, expected)
+        assert abs(y - centre_y) <= tech.DBU, (group, y, centre_y)

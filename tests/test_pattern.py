@@ -94,3 +94,63 @@ def test_unknown_group():
 
 def test_interdigitated():
     assert pattern.interdigitated({"A": 2, "B": 2}) == ["A", "B", "A", "B"]
+
+
+# Two odd groups as a pair about the centre
+
+IBIAS = {"IN": 1, "OUT1": 4, "OUT2": 4, "OUT3": 1}
+
+
+def test_odd_pair_order():
+    order = pattern.odd_pair(IBIAS)
+    print("odd pair:", " ".join(order))
+    assert order == "OUT1 OUT2 OUT2 OUT1 IN OUT3 OUT1 OUT2 OUT2 OUT1".split()
+    assert_centred(order, ["OUT1", "OUT2"])
+    centre = pattern.row_centre(order, PITCH)
+    assert pattern.centroid(order, "IN", PITCH) - centre == pytest.approx(-PITCH / 2)
+    assert pattern.centroid(order, "OUT3", PITCH) - centre == pytest.approx(PITCH / 2)
+
+
+@pytest.mark.parametrize("groups", [{"A": 3, "B": 2, "C": 5}, {"C": 5, "B": 2, "A": 3}])
+def test_odd_pair_of_three_units(groups):
+    order = pattern.odd_pair(groups)
+    centre = pattern.row_centre(order, PITCH)
+    first, second = [name for name in groups if groups[name] % 2]
+    assert_centred(order, ["B"])
+    assert pattern.centroid(order, first, PITCH) - centre == pytest.approx(-PITCH / 2 / groups[first])
+    assert pattern.centroid(order, second, PITCH) - centre == pytest.approx(PITCH / 2 / groups[second])
+
+
+@pytest.mark.parametrize("groups", [{"A": 2, "B": 4}, {"A": 1, "B": 4}, {"A": 1, "B": 3, "C": 5}],
+                         ids=["none_odd", "one_odd", "three_odd"])
+def test_odd_pair_needs_exactly_two(groups):
+    with pytest.raises(pattern.PatternError, match="exactly two"):
+        pattern.odd_pair(groups)
+
+
+# Explicit orders
+
+ROW = {"A": 1, "B": 1}
+
+
+def test_explicit_order_kept():
+    for order in (["X", "A", "B", "X"], ("B", "A"), ["X", "X", "A", "B", "X"]):
+        assert pattern.check_order(order, ROW) == list(order)
+
+
+@pytest.mark.parametrize("order, words", [
+    (["X", "A", "X"], ("0 units of B", "not 1")),
+    (["X", "A", "B", "B", "X"], ("2 units of B", "not 1")),
+    (["X", "A", "C", "X"], ("'C'", "no group")),
+    (["A", "X", "B"], ("slot 1", "ends")),
+    (["X", "A", None, "B"], ("None",)),
+    ("X A B X", ("not a list",)),
+    ([], ("0 units of A",)),
+    (None, ("not a list",)),
+], ids=["one_short", "one_over", "unknown", "inner_dummy", "garbled_slot", "string", "empty", "none"])
+def test_bad_order(order, words):
+    with pytest.raises(pattern.PatternError) as caught:
+        pattern.check_order(order, ROW)
+    print(caught.value)
+    for word in words:
+        assert word in str(caught.value)

@@ -37,7 +37,8 @@ def test_every_correlator_instance_falls_in_one_group():
     placed = [name for names in members.values() for name in names]
     assert sorted(placed) == sorted(drawn)
     assert all(members.values())
-    assert "QS2P" in members["stage 2 pair"] and "AQ1_1" in members["stage 1 HBTs"]
+    assert "QS2P_1" in members["stage 2 pair"] and "AQ1_1" in members["stage 1 HBTs"]
+    assert "PGATE_D1" in members["reference"] and "MTAIL_40" in members["reference"]
 
 
 def test_an_instance_in_no_group_fails():
@@ -73,9 +74,9 @@ def test_a_draw_in_an_unknown_form_fails():
 
 def test_the_netlist_zeroes_only_instances_outside_the_group():
     circuit = attribution.correlator_circuit.correlator()
-    lines = attribution.netlist(circuit, {"QS2P"}).split("\n")
-    assert next(line for line in lines if line.startswith("XQS2P ")).endswith("Nx=2")
-    assert next(line for line in lines if line.startswith("XQS2N ")).endswith("Nx=2 mm_ok=0")
+    lines = attribution.netlist(circuit, {"QS2P_1"}).split("\n")
+    assert next(line for line in lines if line.startswith("XQS2P_1 ")).endswith("Nx=1")
+    assert next(line for line in lines if line.startswith("XQS2P_2 ")).endswith("Nx=1 mm_ok=0")
     assert "mm_ok" not in attribution.netlist(circuit, None)
 
 

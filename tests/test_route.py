@@ -507,3 +507,57 @@ if __name__ == "__main__":
         with open(path, "w") as handle:
             handle.write(dump_case(random_case(int(seed))))
         print(f"wrote {path}")
+
+
+# cuts of one net from two jobs
+def test_two_jobs_on_one_short_pin_keep_the_cut_space():
+    layout, top, jobs, result = route_case(load("shared_landing"))
+    cuts = routed(top, "Via3").merged()
+    assert cuts.count() >= 2 * tech.cut_count("Via3", 0.0006)
+    size = dbu(tech.rule("Vn.a"))
+    assert all(polygon.is_box() and polygon.bbox().width() == polygon.bbox().height() == size
+               for polygon in cuts.each())
+    assert cuts.space_check(dbu(tech.rule("Vn.b"))).is_empty()
+
+
+def test_a_cut_in_place_blocks_a_landing_beside_it():
+    case = load("shared_landing")
+    case["jobs"] = case["jobs"][:1]
+    layout, top, jobs, _ = build(case)
+    centre = db.DPoint(6.0, 4.0)
+    draw.add(top, "Via3.drawing", db.DBox(centre.x - 0.095, centre.y - 0.095, centre.x + 0.095, centre.y + 0.095))
+    draw.metal(top, "Metal4", db.DBox(5.65, 3.65, 6.35, 4.35))
+    route_case(case, (layout, top, jobs, []))
+    every = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.layer("Via3.drawing")))).merged()
+    assert every.count() == 1 + tech.cut_count("Via3", 0.0006)
+    assert every.space_check(dbu(tech.rule("Vn.b"))).is_empty()
+
+
+# short pins keep the layer above free
+def test_other_nets_keep_off_the_metal_above_a_short_pin():
+    case = load("reserved_pin")
+    layout, top, jobs, result = route_case(case)
+    above = db.Region(db.DBox(5.65, 4.65, 6.35, 5.35).to_itype(tech.DBU))
+    assert (routed(top, "Metal4", "b") & above).is_empty()
+    assert (routed(top, "Via3", "a") & above).count() >= 1 or not (routed(top, "Metal3", "a") & above).is_empty()
+
+
+# wires widened for their resistance
+def test_a_widened_job_draws_its_width_and_keeps_its_cuts():
+    case = load("via_array")
+    case["jobs"][0]["current"] = 0.0001
+    layout, top, jobs, _ = build(case)
+    jobs[0].width = 1.0
+    route_case(case, (layout, top, jobs, []))
+    wide = routed(top, "Metal1", "tail") + routed(top, "Metal2", "tail")
+    assert any(polygon.bbox().width() >= dbu(1.0) and polygon.bbox().height() >= dbu(1.0) for polygon in wide.each())
+    assert routed(top, "Via1", "tail").count() == tech.cut_count("Via1", 0.0001)
+
+
+@pytest.mark.parametrize("width", [-0.1, float("nan"), "1u"])
+def test_a_garbled_width_is_refused(width):
+    case = load("via_array")
+    layout, top, jobs, _ = build(case)
+    jobs[0].width = width
+    with pytest.raises(route.RouteError, match="width"):
+        route.route(top, jobs, db.DBox(*case["area"]))

@@ -1,5 +1,6 @@
 """Sizing relations against the kit's models"""
 
+import csv
 import functools
 import hashlib
 import json
@@ -169,11 +170,13 @@ class FakeQuad:
     emitter_resistance = 0.0
 
 
-# Signoff run figures
-# The bench tests read the figures of the correlator's signoff run of the same CI, so that no bench
-# is simulated twice. CORRELATOR_RUN can point them at another run folder.
-SIGNOFF_RUN = os.environ.get("CORRELATOR_RUN", os.path.join(ROOT, "build", "signoff", "correlator"))
-MAKE_RUN = "make signoff (signoff run signoff/correlator.toml)"
+# Schematic run figures
+# The bench tests hold the sizing relations against the schematic, which make test simulates at tt
+# beside the sign-off run of the extracted netlist. CORRELATOR_SCHEMATIC_RUN can point them at
+# another run folder.
+SIGNOFF_RUN = os.environ.get("CORRELATOR_SCHEMATIC_RUN",
+                             os.path.join(ROOT, "build", "signoff", "correlator_schematic"))
+MAKE_RUN = "make schematic-benches (signoff sim signoff/correlator.toml gain pulse --schematic)"
 BENCH_LOGS = ("run.log", "post.log")
 
 
@@ -191,20 +194,23 @@ def printed(path, figure):
 
 
 def run_figure(bench, figure, corner="tt", run=SIGNOFF_RUN):
-    """One figure that a bench printed at one corner in the correlator's signoff run."""
+    """One figure that a bench printed at one corner in a schematic run of the correlator."""
     shown = os.path.relpath(run, ROOT) if run.startswith(ROOT + os.sep) else run
 
-    # check the run's report
-    report = os.path.join(run, "report.json")
-    if not os.path.isfile(report):
-        raise RunError(f"{shown} holds no report.json; run {MAKE_RUN} first")
-    try:
-        with open(report) as handle:
-            name = json.load(handle)["name"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise RunError(f"{shown}/report.json is garbled ({error!r}); run {MAKE_RUN} again") from None
-    if name != "correlator":
-        raise RunError(f"{shown}/report.json is a run of {name!r}, not correlator; run {MAKE_RUN} first")
+    # check that the run simulated the correlator's schematic
+    values = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(values):
+        raise RunError(f"{shown} holds no spec/values.csv; run {MAKE_RUN} first")
+    with open(values, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or any(key not in rows[0] for key in ("row", "netlist")):
+        raise RunError(f"{shown}/spec/values.csv is garbled; run {MAKE_RUN} again")
+    netlists = {row["netlist"] for row in rows}
+    if netlists != {"schematic"}:
+        raise RunError(f"{shown} is a run on the {', '.join(sorted(netlists))} netlist, not the schematic; "
+                       f"run {MAKE_RUN} first")
+    if "conv_gain_25g" not in {row["row"] for row in rows}:
+        raise RunError(f"{shown} is no run of the correlator; run {MAKE_RUN} first")
 
     # find the figure in the bench's logs at the corner
     folder = os.path.join(run, "spec", bench)
@@ -224,10 +230,10 @@ def run_figure(bench, figure, corner="tt", run=SIGNOFF_RUN):
     return value
 
 
-def fake_run(folder, name="correlator", figures=None):
-    """A run folder with a report and the post.log of each (corner, text) of figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "figures": {}}))
+def fake_run(folder, netlist="schematic", figures=None):
+    """A run folder with its values.csv and the post.log of each (corner, text) of figures."""
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\nconv_gain_25g,tt,15.2,dB,{netlist}\n")
     for corner, text in (figures or {}).items():
         logs = folder / "spec" / "pulse" / corner
         logs.mkdir(parents=True)
@@ -245,10 +251,11 @@ def test_run_figure_reads_the_corner(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no run", "holds no report.json"),
-    ("no report", "holds no report.json"),
-    ("garbled report", "garbled"),
-    ("other configuration", "not correlator"),
+    ("no run", "holds no spec/values.csv"),
+    ("no values", "holds no spec/values.csv"),
+    ("garbled values", "garbled"),
+    ("extracted run", "not the schematic"),
+    ("other cell", "no run of the correlator"),
     ("no figure", "holds no window_pulse_mv"),
     ("other corner only", r"only at slow, tt_sample_1"),
     ("garbled figure", "not a number"),
@@ -259,14 +266,17 @@ def test_run_figure_refuses(tmp_path, case, message):
     folder = tmp_path / "run"
     if case == "no run":
         run = str(folder)
-    elif case == "no report":
+    elif case == "no values":
         run = fake_run(folder, figures={"tt": POST_LOG})
-        (folder / "report.json").unlink()
-    elif case == "garbled report":
+        (folder / "spec" / "values.csv").unlink()
+    elif case == "garbled values":
         run = fake_run(folder, figures={"tt": POST_LOG})
-        (folder / "report.json").write_text('{"name": "correlator", "verdict": ')
-    elif case == "other configuration":
-        run = fake_run(folder, name="primitives", figures={"tt": POST_LOG})
+        (folder / "spec" / "values.csv").write_text("conv_gain_25g;tt;15.2\n")
+    elif case == "extracted run":
+        run = fake_run(folder, netlist="layout", figures={"tt": POST_LOG})
+    elif case == "other cell":
+        run = fake_run(folder, figures={"tt": POST_LOG})
+        (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npair_offset,tt,62,uV,schematic\n")
     elif case == "no figure":
         run = fake_run(folder, figures={"tt": POST_LOG.replace("window_pulse_mv", "window_pulse")})
     elif case == "other corner only":
@@ -280,7 +290,7 @@ def test_run_figure_refuses(tmp_path, case, message):
     with pytest.raises(RunError, match=message) as error:
         run_figure("pulse", "window_pulse_mv", run=run)
     if case not in ("garbled figure", "non-finite figure", "printed twice"):
-        assert "make signoff" in str(error.value)
+        assert "make schematic-benches" in str(error.value)
 
 
 # Conversion gain

@@ -400,7 +400,8 @@ def test_annotate_good_case(row):
     ("title only", "* row, extracted by Magic\n", "no .subckt"),
     ("one unit fewer", magic_text(units=ROW[:-2] + ROW[-1:]), "units differ"),
     ("other nets", magic_text(units=ROW[:1] + [("OUTP", "INN", "TAIL")] + ROW[2:]), "units differ"),
-    ("resistance on an HBT net", magic_text(extra=["Rw0 TAIL TAIL_1 3.2"]), "already wrote resistance"),
+    ("a unit on one of Magic's inner nodes", magic_text(units=ROW[:1] + [("OUTP", "INP", "TAIL__label1xt0")] + ROW[2:]),
+     "units differ"),
     ("taken node name", magic_text(extra=["Cw99 TAIL__w1 VSS 1e-15"]), r"annotated already \(TAIL__w1\)"),
 ])
 def test_annotate_refuses(row, case, text, message):
@@ -415,6 +416,14 @@ def test_annotate_takes_magic_spelling(row):
     text = wiring.annotate(magic_text(units=units), row, "row")
     assert "TAIL" not in text
     assert any(a == "tail" and b.startswith("tail__w") for a, b, _ in resistors(text))
+
+
+def test_annotate_keeps_magic_resistance_from_the_label(row):
+    # Magic's network runs from the label to the other devices, ours from the label to the HBTs
+    text = wiring.annotate(magic_text(extra=["Rw0 TAIL TAIL__label1xt0 3.2", "XM1 TAIL__label1xt0 G VSS VSS "
+                                             "sg13_lv_nmos w=1u l=1u"]), row, "row")
+    assert "Rw0 TAIL TAIL__label1xt0 3.2" in text
+    assert any(line.startswith("Rwa") and "TAIL__w1" in line for line in text.splitlines())
 
 
 def test_annotate_refuses_its_own_output(row):
@@ -493,3 +502,56 @@ def test_drawn_pairs_match(cell):
         print(row)
     assert rows
     assert all(row.agree for row in rows)
+
+
+# supply nets made ideal in resistance
+SUPPLY = """* top, extracted by Magic
+.subckt top A VDD VSS
+XM1 A__label1xt0 G VSS__label2xt0 VSS sg13_lv_nmos w=1u l=1u
+XM2 VDD__label3xt1 A VDD__label3xt1 VDD sg13_lv_pmos w=1u l=1u
+Rw0 A A__label1xt0 4.5
+Rw1 VSS VSS__label2xt0 2.25
+Rw2 VSS__label2xt0 VSS__label2xt3 7.0
+Rw3 VDD VDD__label3xt1 1.5
+Cw0 VSS__label2xt0 VSS 1e-15
+Cw1 A__label1xt0 VSS__label2xt3 2e-15
+.ends top
+"""
+
+
+def test_ideal_nets_join_the_inner_nodes_and_keep_the_rest():
+    text, dropped = wiring.ideal_nets(SUPPLY, "top", ["VSS", "VDD"])
+    assert dropped == 3
+    assert "Rw0 A A__label1xt0 4.5" in text
+    assert "XM1 A__label1xt0 G VSS VSS sg13_lv_nmos w=1u l=1u" in text
+    assert "XM2 VDD A VDD VDD sg13_lv_pmos w=1u l=1u" in text
+    assert "Cw1 A__label1xt0 VSS 2e-15" in text
+    assert "Cw0" not in text and "__label2" not in text and "__label3" not in text
+
+
+def test_ideal_nets_of_one_net_leave_the_other():
+    text, dropped = wiring.ideal_nets(SUPPLY, "top", ["VDD"])
+    assert dropped == 1
+    assert "Rw2 VSS__label2xt0 VSS__label2xt3 7.0" in text
+
+
+@pytest.mark.parametrize("nets, message", [([], "no net given"), (["VCC"], "vcc is no net"),
+                                            (["A"], None)])
+def test_ideal_nets_refusals(nets, message):
+    if message is None:
+        text, dropped = wiring.ideal_nets(SUPPLY, "top", nets)
+        assert dropped == 1
+        return
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.ideal_nets(SUPPLY, "top", nets)
+
+
+def test_ideal_nets_of_a_net_without_resistors_fail():
+    text = SUPPLY.replace("Rw3 VDD VDD__label3xt1 1.5\n", "").replace("VDD__label3xt1", "VDD")
+    with pytest.raises(wiring.WiringError, match="no resistor on VDD"):
+        wiring.ideal_nets(text, "top", ["VDD"])
+
+
+def test_ideal_nets_refuse_a_garbled_line():
+    with pytest.raises(wiring.WiringError, match="unknown line"):
+        wiring.ideal_nets(SUPPLY.replace("Rw1 VSS", "Rw1 VSS VSS"), "top", ["VSS"])

@@ -1,21 +1,25 @@
 """Correlator circuit description"""
 
+from dataclasses import dataclass, field
+
 from designs.correlator import sizing
 from designs.correlator.sizing import PAIR_UNITS, QUAD_DEVICE_CURRENT, QUAD_UNITS, RF_DEVICE_CURRENT, TAIL_CURRENT
 from gusset.circuit import Circuit
-from gusset.primitives import hbt_pair, hbt_quad, hbt_row
+from gusset.primitives import cmim_array, hbt_pair, hbt_quad, hbt_row, mirror, rppd_array
 
 CORE_PORTS = ["TP", "TN", "RFP", "RFN", "MIDP", "MIDN", "TAIL", "VSS"]
 
 
 def quad_spec():
     return hbt_quad.spec("multiplier_quad", QUAD_UNITS, QUAD_DEVICE_CURRENT, nets={
-        "OUTP": "MIDP", "OUTN": "MIDN", "INP": "TP", "INN": "TN", "EA": "EA", "EB": "EB"})
+        "OUTP": "MIDP", "OUTN": "MIDN", "INP": "TP", "INN": "TN", "EA": "EA", "EB": "EB"},
+        input_current=sizing.BASE_LANDING_CURRENT)
 
 
 def pair_spec():
     return hbt_pair.spec("multiplier_pair", PAIR_UNITS, RF_DEVICE_CURRENT, nets={
-        "OUTP": "EA", "OUTN": "EB", "INP": "RFP", "INN": "RFN", "TAIL": "TAIL"})
+        "OUTP": "EA", "OUTN": "EB", "INP": "RFP", "INN": "RFN", "TAIL": "TAIL"},
+        input_current=sizing.BASE_LANDING_CURRENT)
 
 
 def multiplier_core():
@@ -39,7 +43,126 @@ CORE_NETS = {"TP": "TBP", "TN": "TBN", "RFP": "RBP", "RFN": "RBN",
 
 UNIT = {"Nx": 1}
 HOLD_NODES = ("H1P", "H1N", "H2P", "H2N")
-STAGE2_UNIT = {"Nx": sizing.STAGE2_UNITS}
+
+
+@dataclass
+class Group:
+    """A matched group drawn by one generator, as the correlator uses it."""
+    name: str                 # cell name
+    prefix: str               # instance prefix of its dummies and inner nets
+    module: object            # generator with circuit(spec) and draw(layout, library, spec)
+    spec: object
+    nets: dict = field(default_factory=dict)      # generator port -> correlator net
+    devices: dict = field(default_factory=dict)   # generator group -> correlator device
+
+    def net(self, name, ports):
+        if name in self.nets:
+            return self.nets[name]
+        if name in ports:
+            return name
+        return f"{self.prefix}_{name}"
+
+
+def _mirror(name, prefix, pcell, unit, counts, current, nets, devices):
+    """A mirror of unit fingers w x l: counts and devices list the reference first."""
+    spec = mirror.spec(name, pcell, unit["w"], unit["l"], counts[0], tuple(counts[1:]), current)
+    ports = [mirror.REFERENCE] + spec.outputs
+    return Group(name, prefix, mirror, spec, dict(zip(ports, nets)), dict(zip(ports, devices)))
+
+
+def _hbt(name, prefix, devices, units, currents, top, bottom, order=None):
+    nets = sorted({net for pins in devices.values() for net in pins.values()} | {"VSS"})
+    spec = hbt_row.RowSpec(name, devices, units, currents, top, bottom, nets, order=list(order or []))
+    return Group(name, prefix, hbt_row, spec)
+
+
+def groups():
+    """Every matched group outside the multiplier core."""
+    follower, replica = sizing.FOLLOWER_CURRENT, sizing.REPLICA_CURRENT
+    branch = sizing.STAGE2_TAIL_CURRENT / 2
+    share = hbt_quad.BASE_SHARE
+    found = [
+        # bias mirrors
+        _mirror("ibias_mirror", "IBIAS", "nmosHV", {"w": "4u", "l": "0.5u"}, [1, 4, 4, 1], sizing.BIAS_CURRENT,
+                ["IBIAS", "SHIFTP", "SHIFTN", "PGATE"], ["MBIAS", "MSINKP", "MSINKN", "MPSINK"]),
+        _mirror("pgate_mirror", "PGATE", "pmosHV", {"w": "5u", "l": "0.5u"}, [4, 16, 4, 4, 4, 4, 8, 16],
+                sizing.BIAS_CURRENT, ["PGATE", "BIAST", "NGATE", "VB2", "CMTA", "CMTB", "VREF", "RAIL"],
+                ["MPDIODE", "MPREPLICA", "MPTAIL", "MPB2", "MCTA", "MCTB", "MPREF", "MPINTB"]),
+        _mirror("ngate_mirror", "NGATE", "nmos", {"w": "6u", "l": "1u"}, [1, 40], sizing.BIAS_CURRENT,
+                ["NGATE", "TAIL"], ["MTDIODE", "MTAIL"]),
+
+        # stage 2 loads, crossed, and the output sinks under CMFB
+        _mirror("stage2_load_p", "S2LOADP", "pmosHV", {"w": "2.5u", "l": "0.5u"}, [6, 18], branch,
+                ["C2P", "XN"], ["MLP", "MOUTN"]),
+        _mirror("stage2_load_n", "S2LOADN", "pmosHV", {"w": "2.5u", "l": "0.5u"}, [6, 18], branch,
+                ["C2N", "XP"], ["MLN", "MOUTP"]),
+        _mirror("sink_mirror", "SINK", "nmos", {"w": "2u", "l": "1u"}, [2, 18, 18], sizing.STAGE2_CMFB_CURRENT,
+                ["CMG", "XP", "XN"], ["MCMD", "MSXP", "MSXN"]),
+
+        # stage 1 loads
+        Group("load_array", "LOAD", rppd_array,
+              rppd_array.spec("load_array", 4, "4u", "1.27u", RF_DEVICE_CURRENT,
+                              nets={"A1": "VDD", "A2": "MIDP", "B1": "VDD", "B2": "MIDN"}),
+              devices={"A": "RLOADP", "B": "RLOADN"}),
+
+        # hold pairs, alike
+        Group("hold_array", "HOLD", cmim_array,
+              cmim_array.spec("hold_array", units={node: 4 for node in HOLD_NODES}, w="4u", l="4u"),
+              nets={cmim_array.COMMON: "VSS"}, devices={node: f"C{node}" for node in HOLD_NODES}),
+
+        # HBT rows
+        _hbt("stage2_pair", "S2PAIR",
+             {"QS2P": {"C": "C2P", "B": "B2P", "E": "E2P"}, "QS2N": {"C": "C2N", "B": "B2N", "E": "E2N"}},
+             {"QS2P": sizing.STAGE2_UNITS, "QS2N": sizing.STAGE2_UNITS},
+             {"C2P": branch, "C2N": branch, "E2P": branch, "E2N": branch,
+              "B2P": sizing.STAGE2_LANDING_CURRENT, "B2N": sizing.STAGE2_LANDING_CURRENT, "VSS": 0.0},
+             top=["C2P", "C2N"], bottom=["B2P", "B2N", "E2P", "E2N"]),
+        _hbt("followers", "FOLLOW",
+             {"QFOLLOWP": {"C": "FOLLOWC", "B": "MIDP", "E": "SHIFTP"},
+              "QFOLLOWN": {"C": "FOLLOWC", "B": "MIDN", "E": "SHIFTN"}},
+             {"QFOLLOWP": 1, "QFOLLOWN": 1},
+             {"FOLLOWC": 2 * follower, "MIDP": share * follower, "MIDN": share * follower,
+              "SHIFTP": follower, "SHIFTN": follower, "VSS": 0.0},
+             top=["FOLLOWC"], bottom=["MIDP", "MIDN", "SHIFTP", "SHIFTN"],
+             order=["X", "QFOLLOWP", "QFOLLOWN", "X"]),
+        _hbt("clamps", "CLAMP",
+             {"QCLP": {"C": "XP", "B": "XP", "E": "XN"}, "QCLN": {"C": "XN", "B": "XN", "E": "XP"}},
+             {"QCLP": 1, "QCLN": 1},
+             {"XP": branch * sizing.STAGE2_MIRROR_RATIO, "XN": branch * sizing.STAGE2_MIRROR_RATIO, "VSS": 0.0},
+             top=["XP", "XN"], bottom=["XP", "XN"], order=["X", "QCLP", "QCLN", "X"]),
+        _hbt("replicas", "REPLICA",
+             {"QTREPLICA": {"C": "BIASD", "B": "BIASD", "E": "BIASR"},
+              "QRREPLICA": {"C": "BIASR", "B": "BIASR", "E": "BIASF"},
+              "QB2": {"C": "VB2D", "B": "VB2D", "E": "VSS"}},
+             {"QTREPLICA": 1, "QRREPLICA": 1, "QB2": 1},
+             {"BIASD": replica, "BIASR": replica, "BIASF": replica, "VB2D": sizing.STAGE2_BIAS_CURRENT,
+              "VSS": 0.0},
+             top=["BIASD", "BIASR", "VB2D"], bottom=["BIASD", "BIASR", "VB2D", "BIASF", "VSS"],
+             order=["X", "QTREPLICA", "QRREPLICA", "QB2", "X"]),
+    ]
+    return found
+
+
+def add_group(circuit, group):
+    """The group's instances under correlator names: device_k for units, PREFIX_Dk for dummies."""
+    part = group.module.circuit(group.spec)
+    counters = {}
+    for instance in part.instances:
+        pins = {terminal: group.net(net, part.ports) for terminal, net in instance.pins.items()}
+        if "bulk" not in pins and group.net(part.bulk, part.ports) != circuit.bulk:
+            pins["bulk"] = group.net(part.bulk, part.ports)
+        if instance.dummy:
+            device = "dummy"
+            counters[device] = counters.get(device, 0) + 1
+            name = f"{group.prefix}_D{counters[device]}"
+        else:
+            device = group.devices.get(instance.device, instance.device)
+            counters[device] = counters.get(device, 0) + 1
+            name = f"{device}_{counters[device]}"
+        circuit.add(name, instance.pcell, instance.params, pins, device=device, dummy=instance.dummy)
+    for net, current in part.currents.items():
+        mapped = group.net(net, part.ports)
+        circuit.currents[mapped] = max(circuit.currents.get(mapped, 0.0), current)
 
 
 def correlator():
@@ -54,24 +177,12 @@ def correlator():
         resistor = sizing.TEMPLATE_BIAS_RESISTOR if bias == "BIAST" else sizing.BIAS_RESISTOR
         add(f"R{port}", "rppd", resistor, {"PLUS": bias, "MINUS": base})
 
-    # mirrors
-    add("MBIAS", "nmosHV", sizing.BIAS_DIODE, {"D": "IBIAS", "G": "IBIAS", "S": "VSS"})
-    add("MSINKP", "nmosHV", sizing.FOLLOWER_SINK, {"D": "SHIFTP", "G": "IBIAS", "S": "VSS"})
-    add("MSINKN", "nmosHV", sizing.FOLLOWER_SINK, {"D": "SHIFTN", "G": "IBIAS", "S": "VSS"})
-    add("MPSINK", "nmosHV", sizing.PMOS_SINK, {"D": "PGATE", "G": "IBIAS", "S": "VSS"})
-    add("MPDIODE", "pmosHV", sizing.PMOS_DIODE, {"D": "PGATE", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
-    add("MPREPLICA", "pmosHV", sizing.REPLICA_SOURCE, {"D": "BIAST", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
-    add("MPTAIL", "pmosHV", sizing.TAIL_SOURCE, {"D": "NGATE", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
-    add("MTDIODE", "nmos", sizing.TAIL_DIODE, {"D": "NGATE", "G": "NGATE", "S": "VSS"})
-    add("MTAIL", "nmos", sizing.TAIL, {"D": "TAIL", "G": "NGATE", "S": "VSS"})
     # The tail reference comes through an hv pmos from VDD, whose output resistance lets the ripple
     # move I_T and with it the quad's offset at rest; a gate capacitor holds NGATE still.
     add("MNGCAP", "nmos", sizing.NGATE_CAPACITOR, {"D": "VSS", "G": "NGATE", "S": "VSS"})
 
-    # bias replicas: V_RB = V_BE + V_foot, V_TB = V_RB + V_BE + V_drop
+    # bias replica resistors: V_RB = V_BE + V_foot, V_TB = V_RB + V_BE + V_drop
     add("RDROP", "rppd", sizing.DROP_RESISTOR, {"PLUS": "BIAST", "MINUS": "BIASD"})
-    add("QTREPLICA", "npn13G2", UNIT, {"C": "BIASD", "B": "BIASD", "E": "BIASR"})
-    add("QRREPLICA", "npn13G2", UNIT, {"C": "BIASR", "B": "BIASR", "E": "BIASF"})
     add("RFOOT", "rppd", sizing.FOOT_RESISTOR, {"PLUS": "BIASF", "MINUS": "VSS"})
 
     # multiplier core
@@ -79,24 +190,21 @@ def correlator():
         pins = {terminal: CORE_NETS.get(net, net) for terminal, net in instance.pins.items()}
         add(instance.name, instance.pcell, instance.params, pins, device=instance.device, dummy=instance.dummy)
 
-    # loads and integrator
-    add("RLOADP", "rppd", sizing.LOAD, {"PLUS": "VDD", "MINUS": "MIDP"})
-    add("RLOADN", "rppd", sizing.LOAD, {"PLUS": "VDD", "MINUS": "MIDN"})
+    # integrator
     add("CINT", "cmim", sizing.INTEGRATOR, {"PLUS": "MIDP", "MINUS": "MIDN"})
 
-    # emitter followers
-    # The shared collector resistor takes 0.2 V off V_CE, which is R_L I_T / 2 + V_BE and reaches
-    # BV_CEO at -40 C otherwise.
+    # The shared follower collector resistor takes 0.2 V off V_CE, which is R_L I_T / 2 + V_BE and
+    # reaches BV_CEO at -40 C otherwise.
     add("RFOLLOW", "rppd", sizing.FOLLOWER_COLLECTOR, {"PLUS": "VDD", "MINUS": "FOLLOWC"})
-    add("QFOLLOWP", "npn13G2", UNIT, {"C": "FOLLOWC", "B": "MIDP", "E": "SHIFTP"})
-    add("QFOLLOWN", "npn13G2", UNIT, {"C": "FOLLOWC", "B": "MIDN", "E": "SHIFTN"})
 
     stage2(circuit)
+    for group in groups():
+        add_group(circuit, group)
 
     mirror_current = sizing.BIAS_CURRENT
     supply = TAIL_CURRENT + 2 * sizing.FOLLOWER_CURRENT + sizing.REPLICA_CURRENT + 2 * mirror_current \
         + stage2_supply()
-    circuit.currents = {
+    circuit.currents.update({
         "VDD": supply, "VSS": supply + mirror_current, "IBIAS": mirror_current, "PGATE": mirror_current,
         "NGATE": mirror_current, "TAIL": TAIL_CURRENT, "MIDP": RF_DEVICE_CURRENT, "MIDN": RF_DEVICE_CURRENT,
         "EA": RF_DEVICE_CURRENT, "EB": RF_DEVICE_CURRENT,
@@ -109,13 +217,13 @@ def correlator():
         "RFP": sizing.RF_RMS_CURRENT, "RFN": sizing.RF_RMS_CURRENT,
         "RBP": sizing.RF_RMS_CURRENT, "RBN": sizing.RF_RMS_CURRENT,
         **stage2_currents(),
-    }
+    })
     circuit.check()
     return circuit
 
 
 def stage2(circuit):
-    """Gm-C hold: the pair, its mirrors and sinks, CMFB, reference, switches and C_h."""
+    """Gm-C hold outside its matched groups: coupling, bias, degeneration, CMFB, switches and logic."""
     add = circuit.add
 
     # AC coupling from the followers, so that no stage 1 offset reaches the hold
@@ -129,39 +237,21 @@ def stage2(circuit):
     add("MB2EQ", "pmosHV", sizing.INPUT_EQUALIZER, {"D": "B2P", "G": "INT", "S": "B2N", "bulk": "VDD"})
 
     # base bias: V_BE plus an rppd drop, so the stage 2 tail keeps its headroom
-    add("MPB2", "pmosHV", sizing.STAGE2_BIAS_SOURCE, {"D": "VB2", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
     add("RB2", "rppd", sizing.STAGE2_BIAS_RESISTOR, {"PLUS": "VB2", "MINUS": "VB2D"})
-    add("QB2", "npn13G2", UNIT, {"C": "VB2D", "B": "VB2D", "E": "VSS"})
 
-    # degenerated pair
-    add("QS2P", "npn13G2", STAGE2_UNIT, {"C": "C2P", "B": "B2P", "E": "E2P"})
-    add("QS2N", "npn13G2", STAGE2_UNIT, {"C": "C2N", "B": "B2N", "E": "E2N"})
+    # Pair degeneration and tail. The tail keeps its sized 4 um fingers, because drawn as 6 um units of
+    # the tail mirror it carried more current at the slow corner, where carry_over then passed its limit.
     add("RDEGP", "rppd", sizing.DEGENERATION, {"PLUS": "E2P", "MINUS": "S2TAIL"})
     add("RDEGN", "rppd", sizing.DEGENERATION, {"PLUS": "E2N", "MINUS": "S2TAIL"})
     add("MS2TAIL", "nmos", sizing.STAGE2_TAIL, {"D": "S2TAIL", "G": "NGATE", "S": "VSS"})
 
-    # mirror loads, crossed so that a correlated pulse raises XP over XN
-    add("MLP", "pmosHV", sizing.MIRROR_DIODE, {"D": "C2P", "G": "C2P", "S": "VDD", "bulk": "VDD"})
-    add("MLN", "pmosHV", sizing.MIRROR_DIODE, {"D": "C2N", "G": "C2N", "S": "VDD", "bulk": "VDD"})
-    add("MOUTP", "pmosHV", sizing.MIRROR_OUTPUT, {"D": "XP", "G": "C2N", "S": "VDD", "bulk": "VDD"})
-    add("MOUTN", "pmosHV", sizing.MIRROR_OUTPUT, {"D": "XN", "G": "C2P", "S": "VDD", "bulk": "VDD"})
-    add("MSXP", "nmos", sizing.OUTPUT_SINK, {"D": "XP", "G": "CMG", "S": "VSS"})
-    add("MSXN", "nmos", sizing.OUTPUT_SINK, {"D": "XN", "G": "CMG", "S": "VSS"})
-
-    # swing limit: V_BE across X keeps every thin-oxide device at X and OUT under 1.32 V
-    add("QCLP", "npn13G2", UNIT, {"C": "XP", "B": "XP", "E": "XN"})
-    add("QCLN", "npn13G2", UNIT, {"C": "XN", "B": "XN", "E": "XP"})
-
     # CMFB: two pmos pairs against VREF steer current into the sink diode
-    add("MCMD", "nmos", sizing.CMFB_DIODE, {"D": "CMG", "G": "CMG", "S": "VSS"})
     for side, node in (("A", "XP"), ("B", "XN")):
         tail = f"CMT{side}"
-        add(f"MCT{side}", "pmosHV", sizing.CMFB_SOURCE, {"D": tail, "G": "PGATE", "S": "VDD", "bulk": "VDD"})
         add(f"MC{side}X", "pmos", sizing.CMFB_PAIR, {"D": "VSS", "G": node, "S": tail, "bulk": tail})
         add(f"MC{side}R", "pmos", sizing.CMFB_PAIR, {"D": "CMG", "G": "VREF", "S": tail, "bulk": tail})
 
     # output common-mode reference
-    add("MPREF", "pmosHV", sizing.REFERENCE_SOURCE, {"D": "VREF", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
     add("RREF", "rppd", sizing.REFERENCE_RESISTOR, {"PLUS": "VREF", "MINUS": "VSS"})
     add("CREF", "cmim", sizing.REFERENCE_CAPACITOR, {"PLUS": "VREF", "MINUS": "VSS"})
 
@@ -180,7 +270,6 @@ def stage2(circuit):
     # X reset: thick oxide, because its gate rises to the clamped rail while INT is low
     # The driver runs from a rail two diodes above VSS, so that the reset gate rises fast when INT falls
     # and no supply ripple reaches it.
-    add("MPINTB", "pmosHV", sizing.INVERTER_SOURCE, {"D": "RAIL", "G": "PGATE", "S": "VDD", "bulk": "VDD"})
     add("MCLA", "nmosHV", sizing.GATE_CLAMP, {"D": "RAIL", "G": "RAIL", "S": "INTC"})
     add("MCLB", "nmosHV", sizing.GATE_CLAMP, {"D": "INTC", "G": "INTC", "S": "VSS"})
     add("CRAIL", "cmim", sizing.RAIL_CAPACITOR, {"PLUS": "RAIL", "MINUS": "VSS"})
@@ -188,10 +277,6 @@ def stage2(circuit):
     add("MINTB", "nmosHV", sizing.INVERTER_NMOS, {"D": "INTB", "G": "INT", "S": "VSS"})
     add("MRXP", "nmosHV", sizing.RESET_SWITCH, {"D": "XP", "G": "INTB", "S": "VREF"})
     add("MRXN", "nmosHV", sizing.RESET_SWITCH, {"D": "XN", "G": "INTB", "S": "VREF"})
-
-    # hold pairs, alike
-    for node in HOLD_NODES:
-        add(f"C{node}", "cmim", sizing.HOLD_CAPACITOR, {"PLUS": node, "MINUS": "VSS"})
 
     # share: both pairs onto the outputs after window 2
     for node in HOLD_NODES:

@@ -12,6 +12,8 @@ FOLLOWER_CURRENT = 0.2e-3
 REPLICA_CURRENT = 0.2e-3             # template and RF bias stack
 TEMPLATE_RMS_CURRENT = 2e-3          # 25 GHz template current into the quad bases, for wire sizing
 RF_RMS_CURRENT = 0.05e-3             # largest RF input (20 mVpp) into the RF bases, for wire sizing
+BASE_LANDING_CURRENT = 0.6e-3        # template and RF base buses sized as for this, the most a unit's base strap takes
+STAGE2_LANDING_CURRENT = 0.3e-3      # stage 2 base buses, the same for two units a device
 
 # unit counts
 QUAD_UNITS = 2
@@ -214,6 +216,14 @@ def supply_limit():
 
 # ngspice runner
 
+def crossing_options(entry):
+    """The crossings' own simulator options at a crossing, as signoff gives them there."""
+    if entry.locked:
+        return []
+    options = read_toml(CROSSINGS).get("spice", {}).get("options")
+    return [f".option {options}"] if options else []
+
+
 def kit():
     """The kit's ngspice folder, after checking that the kit and ngspice are there."""
     pdk = os.environ.get("PDK_ROOT")
@@ -251,7 +261,7 @@ def simulate(case, entry, title, netlist, control, libraries=tuple(LIBRARIES), f
             handle.write(text)
 
     # write the deck
-    deck = [f"* {title}"] + model_lines(entry, libraries) + list(netlist)
+    deck = [f"* {title}"] + model_lines(entry, libraries) + crossing_options(entry) + list(netlist)
     deck += [".control", "set num_threads=1"] + list(control) + [".endc", ".end"]
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
@@ -518,16 +528,25 @@ def passives(entry, case=None):
 # Stage 1 operating point
 
 NODES = ["biast", "biasr", "biasf", "tbp", "rbp", "ea", "tail", "midp", "shiftp", "followc"]
+# The tail and the replica source are drawn as unit fingers, so one unit gives the saturation figures
+# and the tail current is the sum over its units
 DEVICES = {
-    "tail_current": "@n.xdut.xmtail.nsg13_lv_nmos[ids]",
-    "tail_vdsat": "@n.xdut.xmtail.nsg13_lv_nmos[vdss]",
-    "replica_vds": "@n.xdut.xmpreplica.nsg13_hv_pmos[vds]",
-    "replica_vdsat": "@n.xdut.xmpreplica.nsg13_hv_pmos[vdss]",
+    "tail_vdsat": "@n.xdut.xmtail_1.nsg13_lv_nmos[vdss]",
+    "replica_vds": "@n.xdut.xmpreplica_1.nsg13_hv_pmos[vds]",
+    "replica_vdsat": "@n.xdut.xmpreplica_1.nsg13_hv_pmos[vdss]",
     "quad_current": "@q.xdut.xaq1_1.qnpn13g2[ic]",
     "rf_current": "@q.xdut.xbq5_1.qnpn13g2[ic]",
-    "follower_current": "@q.xdut.xqfollowp.qnpn13g2[ic]",
-    "replica_current": "@q.xdut.xqrreplica.qnpn13g2[ic]",
+    "follower_current": "@q.xdut.xqfollowp_1.qnpn13g2[ic]",
+    "replica_current": "@q.xdut.xqrreplica_1.qnpn13g2[ic]",
 }
+
+
+def tail_current_expression(netlist_text):
+    """The sum of every MTAIL unit's drain current in the committed schematic."""
+    units = re.findall(r"^X(MTAIL_\d+)\s", netlist_text, re.MULTILINE)
+    if not units:
+        raise SizingError(f"{SCHEMATIC} holds no MTAIL unit")
+    return " + ".join(f"@n.xdut.x{unit.lower()}.nsg13_lv_nmos[ids]" for unit in units)
 
 
 @dataclass(frozen=True)
@@ -594,11 +613,12 @@ def operating_point(entry, case=None):
     for node in NODES:
         control += echo(node, f"v(xdut.{node})")
     control += echo("supply_current", "-i(vdd)")
+    control += echo("tail_current", tail_current_expression(committed_netlist("correlator").decode()))
     for name, vector in DEVICES.items():
         control += echo(name, vector)
     log = simulate(case or f"op_{entry.name}", entry, f"Stage 1 operating point, corner {entry.name}", netlist,
                    control, files=schematic())
-    values = {name: log.value(name) for name in list(DEVICES) + ["supply_current"]}
+    values = {name: log.value(name) for name in list(DEVICES) + ["supply_current", "tail_current"]}
     return OperatingPoint(entry, {node: log.value(node) for node in NODES}, **values)
 
 

@@ -15,6 +15,8 @@ class Generated:
     pins: dict = field(default_factory=dict)      # net -> (metal name, DBox) of its labelled pin
     units: dict = field(default_factory=dict)     # group -> list of DPoint unit centres, dummies under "X"
     rings: list = field(default_factory=list)     # guard_ring.Ring records
+    inner: dict = field(default_factory=dict)     # inner net -> (metal name, DBox), not labelled
+    buses: dict = field(default_factory=dict)     # port -> (metal name, DBox) of its whole bus, where longer than its pin
 
     def centroids(self):
         """Mean unit centre of every matched group."""

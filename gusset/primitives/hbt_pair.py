@@ -11,9 +11,11 @@ CONNECTIONS = {
 }
 
 
-def spec(name="hbt_pair", units=4, device_current=1e-3, nets=None):
-    """A pair with units npn13G2 per device, each device at device_current."""
+def spec(name="hbt_pair", units=4, device_current=1e-3, nets=None, input_current=None):
+    """A pair with units npn13G2 per device, each device at device_current. The input buses carry
+    the base current, or input_current (A) where the drive's own current is larger."""
+    drive = BASE_SHARE * device_current if input_current is None else input_current
     currents = {"OUTP": device_current, "OUTN": device_current, "TAIL": 2 * device_current,
-                "INP": BASE_SHARE * device_current, "INN": BASE_SHARE * device_current, "VSS": 0.0}
+                "INP": drive, "INN": drive, "VSS": 0.0}
     return hbt_row.renamed(name, CONNECTIONS, PORTS, units, currents,
                            top=["OUTP", "OUTN"], bottom=["INP", "INN", "VSS", "TAIL"], nets=nets)

@@ -13,6 +13,8 @@ from gusset.primitives.guard_ring import substrate_ring
 
 UNIT = {"Nx": 1}
 BUS_METAL = "Metal3"
+RISER_METAL = "Metal4"
+MAX_PAD = 20.0         # widest landing or riser tried before its cuts are given up
 BUS_GAP = 0.5          # unit outline to the first bus
 RING_GAP = 0.6         # last bus, or the unit outline, to the ring's hole
 
@@ -22,9 +24,21 @@ STRAP_METAL = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}
 LEG_CUTS = 3           # cuts across each base leg; the emitter strap takes the rest of the column
 
 
+class RowError(ValueError):
+    pass
+
+
 @dataclass
 class RowSpec:
-    """What a matched HBT row connects: each device's C, B and E nets."""
+    """What a matched HBT row connects: each device's C, B and E nets.
+
+    Collectors land on buses above the row, bases and emitters on buses below it, so a net that
+    both a collector and a base or emitter take (a diode, a cross-coupled clamp) is listed in top
+    and in bottom. The order is common centroid with dummies at the ends, unless an explicit one
+    is given: device names and X for a dummy, each device exactly as many times as its units,
+    dummies only at the ends. That places what common_centroid refuses, such as two single
+    units side by side (X A B X).
+    """
     name: str
     devices: dict                     # device -> {"C": net, "B": net, "E": net}
     units: dict                       # device -> unit count
@@ -37,7 +51,35 @@ class RowSpec:
     order: list = field(default_factory=list)
 
     def __post_init__(self):
-        self.order = pattern.with_dummies(pattern.common_centroid(self.units), self.dummies)
+        if set(self.devices) != set(self.units):
+            raise RowError(f"{self.name}: devices {', '.join(sorted(self.devices))} and unit counts "
+                           f"{', '.join(sorted(self.units))} do not name the same devices")
+        try:
+            if self.order:
+                self.order = pattern.check_order(self.order, self.units)
+            else:
+                self.order = pattern.with_dummies(pattern.common_centroid(self.units), self.dummies)
+        except pattern.PatternError as error:
+            raise RowError(f"{self.name}: {error}") from None
+
+        # every terminal needs a bus on its side of the row
+        for side, terminals, nets in (("top", "C", self.top), ("bottom", "BE", self.bottom)):
+            for device, pins in self.devices.items():
+                for terminal in terminals:
+                    if pins[terminal] not in nets:
+                        raise RowError(f"{self.name}: {terminal} of {device} is on {pins[terminal]}, "
+                                       f"which has no bus in {side}")
+        for side, nets in (("top", self.top), ("bottom", self.bottom)):
+            twice = sorted({net for net in nets if nets.count(net) > 1})
+            if twice:
+                raise RowError(f"{self.name}: {', '.join(twice)} listed twice in {side}")
+        missing = sorted(set(self.top + self.bottom) - set(self.currents))
+        if missing:
+            raise RowError(f"{self.name}: bus nets without a current: {', '.join(missing)}")
+
+    def joined(self):
+        """Nets with a bus on both sides that need a riser; the bulk's two shields meet at the ring."""
+        return [net for net in self.top if net in self.bottom and net != self.bulk]
 
 
 def renamed(name, connections, ports, units, currents, top, bottom, nets=None):
@@ -89,11 +131,16 @@ def unit_current(spec, device, terminal):
 
 @dataclass
 class Drawn:
+    """A drawn row. A net with a bus on both sides has its upper bus in buses, which also holds its
+    pin, its lower bus in lower and, unless it is the bulk, the Metal4 riser that joins the two in
+    risers."""
     cell: object
-    buses: dict          # net -> DBox of its bus
+    buses: dict          # net -> DBox of its bus, the upper one for a net on both sides
     ring: object
     order: list
     centres: dict        # device -> list of unit centre x, read back from the instances
+    lower: dict = field(default_factory=dict)     # net -> DBox of its lower bus, for nets on both sides
+    risers: dict = field(default_factory=dict)    # net -> DBox of the Metal4 riser that joins its buses
 
     def centroids(self):
         return {name: sum(xs) / len(xs) for name, xs in self.centres.items() if name != pattern.DUMMY}
@@ -104,7 +151,13 @@ class Drawn:
 
 
 def draw(layout, library, spec, labels=True, cell_name=None):
-    """Place the row, strap every unit to its bus, ring it and label the ports."""
+    """Place the row, strap every unit to its bus, ring it and label the ports.
+
+    A net listed in top and in bottom gets a bus on each side. Its collectors land on the upper
+    one and its bases and emitters on the lower one, and a Metal4 riser beyond the end of the row,
+    sized for the net's current, joins the two through Via3 (the first such net on the left end,
+    the next on the right, and so on). Only the upper bus is labelled.
+    """
     cell = layout.create_cell(cell_name or spec.name)
     pitch = tech.rule("hbt_pitch_x")
     outline = library.cell("npn13G2", UNIT).dbbox()
@@ -126,39 +179,71 @@ def draw(layout, library, spec, labels=True, cell_name=None):
     row_right = (len(spec.order) - 1) * pitch + outline.right
 
     # lay out buses above and below, each at least as wide as a via pad
-    buses = {}
+    upper, lower = {}, {}
     spacing = tech.rule("Mn.e")
 
+    # wide enough for a Via3 landing of its current from above
     def bus_width(net):
-        return max(tech.wire_width(BUS_METAL, spec.currents[net]), pad_size("Via2"))
+        return max(tech.wire_width(BUS_METAL, spec.currents[net]), pad_size("Via2"),
+                   pad_size("Via3", tech.cut_count("Via3", spec.currents[net])))
 
     y = outline.top + BUS_GAP
     for net in spec.top:
         width = bus_width(net)
-        buses[net] = box(row_left, y, row_right, y + width)
+        upper[net] = box(row_left, y, row_right, y + width)
         y += width + spacing
     top_edge = y - spacing if spec.top else outline.top
     y = outline.bottom - BUS_GAP
     for net in spec.bottom:
         width = bus_width(net)
-        buses[net] = box(row_left, y - width, row_right, y)
+        lower[net] = box(row_left, y - width, row_right, y)
         y -= width + spacing
     bottom_edge = y + spacing if spec.bottom else outline.bottom
-    inner = db.DBox(row_left - RING_GAP, bottom_edge - RING_GAP, row_right + RING_GAP, top_edge + RING_GAP)
+
+    # place a riser beyond the row's ends for each net on both sides, alternating left and right
+    risers = {}
+    reach = {"left": row_left - BUS_GAP, "right": row_right + BUS_GAP}
+    for index, net in enumerate(spec.joined()):
+        side = "left" if index % 2 == 0 else "right"
+        width = riser_width(spec.currents[net], upper[net].height())
+        if side == "left":
+            risers[net] = box(reach[side] - width, lower[net].bottom, reach[side], upper[net].top)
+            reach[side] -= width + spacing
+        else:
+            risers[net] = box(reach[side], lower[net].bottom, reach[side] + width, upper[net].top)
+            reach[side] += width + spacing
+        for buses in (upper, lower):
+            bus, riser = buses[net], risers[net]
+            buses[net] = box(min(bus.left, riser.left), bus.bottom, max(bus.right, riser.right), bus.top)
+    left_edge = min([row_left] + [riser.left for riser in risers.values()])
+    right_edge = max([row_right] + [riser.right for riser in risers.values()])
+    inner = db.DBox(left_edge - RING_GAP, bottom_edge - RING_GAP, right_edge + RING_GAP, top_edge + RING_GAP)
     ring = substrate_ring(cell, inner, spec.bulk)
 
     # a bus on the bulk net is a shield, carried out to the ring's sides
-    shield = buses.get(spec.bulk)
-    if shield is not None:
+    for buses in (upper, lower):
+        shield = buses.get(spec.bulk)
+        if shield is None:
+            continue
         left, right = ring.side("left"), ring.side("right")
         buses[spec.bulk] = shield = box(left.left, shield.bottom, right.right, shield.top)
         for side in (left, right):
-            via_stack(cell, side.center().x, shield.center().y, "Metal1", BUS_METAL, 0.0,
+            via_stack(cell, side.center().x, shield.center().y, "Metal1", BUS_METAL, spec.currents[spec.bulk] / 2,
                       width=side.width(), height=shield.height())
-    for bus in buses.values():
+    for bus in list(upper.values()) + list(lower.values()):
         metal(cell, BUS_METAL, bus)
 
-    # strap each unit
+    # join the two buses of each such net through its riser
+    for net, riser in risers.items():
+        current = spec.currents[net]
+        metal(cell, RISER_METAL, riser)
+        for bus in (upper[net], lower[net]):
+            pad = box(riser.left, bus.bottom, riser.right, bus.top)
+            metal(cell, BUS_METAL, pad)
+            metal(cell, RISER_METAL, pad)
+            via_array(cell, tech.VIAS[BUS_METAL], pad, tech.cut_count(tech.VIAS[BUS_METAL], current))
+
+    # strap each unit, collectors up and the rest down
     spans = strap_spans(pitch)
     for name, x, unit in placed:
         for terminal in ("C", "B", "E"):
@@ -168,8 +253,11 @@ def draw(layout, library, spec, labels=True, cell_name=None):
                 continue
             net = spec.devices[name][terminal]
             current = unit_current(spec, name, terminal)
-            _strap_to_bus(cell, f"{spec.name} {name} {terminal}", terminal, pin, x, spans, buses[net], current)
+            bus = upper[net] if terminal == "C" else lower[net]
+            _strap_to_bus(cell, f"{spec.name} {name} {terminal}", terminal, pin, x, spans, bus, current)
 
+    buses = dict(upper)
+    buses.update({net: bus for net, bus in lower.items() if net not in upper})
     if labels:
         for net, bus in buses.items():
             if net in spec.ports and net != spec.bulk:
@@ -177,7 +265,25 @@ def draw(layout, library, spec, labels=True, cell_name=None):
                 label(cell, BUS_METAL, net, bus.left + bus.height() / 2, bus.center().y, pin_box)
         side = ring.side("left")
         label(cell, "Metal1", spec.bulk, side.center().x, side.center().y, side)
-    return Drawn(cell, buses, ring, list(spec.order), centres)
+    both = {net: lower[net] for net in upper if net in lower}
+    return Drawn(cell, buses, ring, list(spec.order), centres, both, risers)
+
+
+def riser_width(current, height):
+    """Width of a riser that carries current and lands its Via3 cuts on a bus of this height."""
+    cut = tech.VIAS[BUS_METAL]
+    return fitted_width(cut, max(tech.wire_width(RISER_METAL, current), pad_size(cut)), height, current)
+
+
+def fitted_width(cut, width, height, current):
+    """width, grown a grid step at a time until a pad of width x height holds the cuts that current needs."""
+    needed = tech.cut_count(cut, current)
+    while most_cuts(cut, round(width, 6), round(height, 6)) < needed:
+        width = round(width + tech.rule("grid"), 6)
+        if width > MAX_PAD:
+            raise RowError(f"{needed} cuts of {cut} for {current * 1e3:.3f} mA do not fit a pad "
+                           f"{height:.3f} um high")
+    return width
 
 
 def strap_spans(pitch):
@@ -271,10 +377,12 @@ def _strap_to_bus(cell, where, terminal, pin, x, spans, bus, current):
     for shape in runs + bars:
         metal(cell, strap_metal, shape)
 
-    # land under the strap's own width where no span is set, with a pad no smaller than one cut needs
+    # land under the strap's own width where no span is set, with a pad that holds the cuts it needs
     pads = landings.get(terminal) or [(run.left - x, run.right - x) for run in runs]
     for left, right in pads:
         width = max(right - left, pad_size(tech.VIAS[strap_metal]))
+        if terminal not in landings:
+            width = fitted_width(tech.VIAS[strap_metal], width, bus.height(), current / len(pads))
         start = tech.snap(x + (left + right - width) / 2)
         pad = box(start, bus.bottom, start + width, bus.top)
         _landing(cell, where, pad, strap_metal, BUS_METAL, current / len(pads))

@@ -5,18 +5,18 @@ from dataclasses import dataclass, field
 
 from gusset import device, pattern, tech
 from gusset.circuit import Circuit
-from gusset.draw import add, box, label, layer_index, metal, pad_size, single_cut, via_stack
+from gusset.draw import add, box, gate_contact_heights, label, layer_index, metal, pad_size, single_cut, via_stack
 from gusset.primitives import guard_ring
 from gusset.primitives.generated import Generated, GeneratorError
 
 REFERENCE = "IN"
 
 # PCells the mirror draws, each with its rail (source and body) and ring
-RAILS = {"nmos": "VSS", "pmosHV": "VDD"}
-RINGS = {"nmos": "substrate_ring", "pmosHV": "nwell_ring"}
+RAILS = {"nmos": "VSS", "nmosHV": "VSS", "pmosHV": "VDD"}
+RINGS = {"nmos": "substrate_ring", "nmosHV": "substrate_ring", "pmosHV": "nwell_ring"}
 
-# Shortest channel (SG13G2 Layout Rules, Section 5.8, Gat.a and Gat.a4)
-MIN_LENGTH = {"nmos": 0.13, "pmosHV": 0.40}
+# Shortest channel (SG13G2 Layout Rules, Section 5.8, Gat.a, Gat.a3 and Gat.a4)
+MIN_LENGTH = {"nmos": 0.13, "nmosHV": 0.45, "pmosHV": 0.40}
 
 # The drain's Via1 pad must fit on the finger's own Metal1 strip
 MIN_WIDTH = 0.40
@@ -63,6 +63,11 @@ class MirrorSpec:
     rail: str
     order: list = field(default_factory=list)
 
+    def offsets(self):
+        """Each group's centroid less the row centre, in unit pitches."""
+        centre = pattern.row_centre(self.order)
+        return {port: centroid - centre for port, centroid in pattern.centroids(self.order).items()}
+
     @property
     def outputs(self):
         return [port for port in self.groups if port != REFERENCE]
@@ -105,15 +110,22 @@ def _check_length(name, parameter, value, least):
         raise MirrorError(f"{name}: {parameter} = {value} is under the {least} um that the mirror draws")
 
 
-def spec(name, pcell="nmos", w="2u", l="1u", reference=2, outputs=(2,), current=50e-6):
-    """A mirror of one reference and its outputs, each a group of unit fingers w/l."""
+def spec(name, pcell="nmos", w="2u", l="1u", reference=2, outputs=(2,), current=50e-6, order=None):
+    """A mirror of one reference and its outputs, each a group of unit fingers w/l.
+
+    The row is common centroid with a dummy at each end. Where exactly two groups have an odd
+    unit count, their odd units take the two middle slots, the first group's on the left, and
+    every even group stays centred (pattern.odd_pair); offsets() gives how far each centroid
+    then lies from the centre. An explicit order (ports and X for a dummy, dummies only at the
+    ends) replaces either.
+    """
     if not isinstance(name, str) or not name:
         raise MirrorError(f"cell name {name!r} is not a non-empty string")
     if pcell not in device.TERMINALS:
-        raise MirrorError(f"{name}: unknown PCell {pcell!r}; the mirror draws {' and '.join(RAILS)}")
+        raise MirrorError(f"{name}: unknown PCell {pcell!r}; the mirror draws {', '.join(RAILS)}")
     if pcell not in RAILS:
         raise MirrorError(f"{name}: PCell {pcell} is not a kind the mirror draws; it draws "
-                          + " and ".join(f"{known} (rail {rail})" for known, rail in RAILS.items()))
+                          + ", ".join(f"{known} (rail {rail})" for known, rail in RAILS.items()))
 
     # check the unit finger
     _check_length(name, "w", w, MIN_WIDTH)
@@ -136,8 +148,17 @@ def spec(name, pcell="nmos", w="2u", l="1u", reference=2, outputs=(2,), current=
         raise MirrorError(f"{name}: reference current {current!r} A is not a positive number")
 
     # order the row
+    odd = [port for port, count in groups.items() if count % 2]
+    if order is None and len(odd) > 2:
+        raise MirrorError(f"{name}: groups {', '.join(odd)} have odd unit counts; a row centres one odd group "
+                          "or places two as a pair about its centre, so give an explicit order")
     try:
-        order = pattern.with_dummies(pattern.common_centroid(groups))
+        if order is not None:
+            order = pattern.check_order(order, groups)
+        elif len(odd) == 2:
+            order = pattern.with_dummies(pattern.odd_pair(groups))
+        else:
+            order = pattern.with_dummies(pattern.common_centroid(groups))
     except pattern.PatternError as error:
         raise MirrorError(f"{name}: {error}") from None
     return MirrorSpec(name, pcell, unit, groups, float(current), RAILS[pcell], order)
@@ -185,11 +206,7 @@ def draw(layout, library, spec):
     # set the heights of the gate contacts and their Metal1 strap
     top = activ.top
     contact = tech.rule("Cnt.a")
-    endcap = tech.rule("M1.c1")
-    contact_bottom = top + max(tech.rule("Cnt.e"), tech.rule("M1.b") + endcap)
-    strap_bottom = contact_bottom - endcap
-    strap_top = contact_bottom + contact + endcap
-    pad_top = contact_bottom + contact + tech.rule("Cnt.d")
+    contact_bottom, strap_bottom, strap_top, pad_top = gate_contact_heights(top)
 
     # contact every gate
     for name, unit in placed:
@@ -210,7 +227,9 @@ def draw(layout, library, spec):
     spacing = tech.rule("Mn.e")
     y = strap_top + BUS_GAP
     for port in spec.groups:
-        width = max(tech.wire_width(BUS_METAL, currents[port]), pad_size("Via2"))
+        # wide enough for a Via3 landing of its current from above
+        width = max(tech.wire_width(BUS_METAL, currents[port]), pad_size("Via2"),
+                    pad_size("Via3", tech.cut_count("Via3", currents[port])))
         buses[port] = box(row_left, y, row_right, y + width)
         metal(cell, BUS_METAL, buses[port])
         y += width + spacing
@@ -257,7 +276,8 @@ def draw(layout, library, spec):
     pin_box = box(upper_rail.left, upper_rail.bottom, upper_rail.left + rail_width, upper_rail.top)
     label(cell, "Metal2", spec.rail, pin_box.center().x, pin_box.center().y, pin_box)
     pins[spec.rail] = ("Metal2", pin_box)
-    return Generated(cell, pins, units, [ring])
+    whole = {port: (BUS_METAL, bus) for port, bus in buses.items()}
+    return Generated(cell, pins, units, [ring], buses=whole)
 
 
 def _ring(spec, cell, inner):

@@ -287,7 +287,7 @@ def draw(layout, library, spec):
 
     # draw A's wiring apart, then copy it in twice, as drawn and turned half a revolution
     scratch = layout.create_cell(f"{spec.name}_half")
-    wiring = _draw_half(scratch, spec, placed)
+    wiring, joins = _draw_half(scratch, spec, placed)
     turn = db.Trans(db.Trans.R180, round((row.left + row.right) / tech.DBU),
                     round((row.bottom + row.top) / tech.DBU))
     for index in layout.layer_indexes():
@@ -295,7 +295,12 @@ def draw(layout, library, spec):
             cell.shapes(index).insert(shape)
             cell.shapes(index).insert(shape, turn)
     layout.delete_cell(scratch.cell_index())
-    reach = wiring + wiring.transformed(db.DCplxTrans(1.0, 180, False, row.left + row.right, row.bottom + row.top))
+    image = db.DCplxTrans(1.0, 180, False, row.left + row.right, row.bottom + row.top)
+    reach = wiring + wiring.transformed(image)
+    tracks = {}
+    for number, track_box in enumerate(joins, start=1):
+        tracks[f"A_J{number}"] = (JOIN_METAL, track_box)
+        tracks[f"B_J{number}"] = (JOIN_METAL, track_box.transformed(image))
 
     # ring the row and its wiring, and tie the dummies to it
     inner = db.DBox(min(row.left, reach.left) - RING_GAP, min(row.bottom, reach.bottom) - RING_GAP,
@@ -307,6 +312,7 @@ def draw(layout, library, spec):
 
     # label the ports on their pads
     pins = {}
+    pads = {}
     for resistor, chain in chains(spec).items():
         terminal = "PLUS" if resistor == "A" else "MINUS"
         for port, (slot, _, _) in ((f"{resistor}1", chain[0]), (f"{resistor}2", chain[-1])):
@@ -314,14 +320,15 @@ def draw(layout, library, spec):
             pad = placed[slot].terminal(terminal)[0]
             label(cell, PIN_METAL, net, pad.center().x, pad.center().y, pad)
             pins[net] = (PIN_METAL, pad)
+            pads[port] = (PIN_METAL, pad)
     side = ring.side("left")
     label(cell, "Metal1", spec.bulk, side.center().x, side.center().y, side)
     pins[spec.bulk] = ("Metal1", side)
-    return Generated(cell, pins, units, [ring])
+    return Generated(cell, pins, units, [ring], tracks, buses=pads)
 
 
 def _draw_half(cell, spec, placed):
-    """A's port pads, straps and joins; returns the box that they cover."""
+    """A's port pads, straps and joins; returns the box that they cover and each join's track."""
     chain = chains(spec)["A"]
     current = spec.current
     strap_width = tech.wire_width(STRAP_METAL, current)
@@ -329,6 +336,7 @@ def _draw_half(cell, spec, placed):
     track_width = max(tech.wire_width(JOIN_METAL, current), pad_size(join_cut, tech.cut_count(join_cut, current)))
     track_pitch = tech.snap_up(track_width + tech.rule("Mn.e"))
     covered = db.DBox()
+    joins = []
 
     # drop Via1 onto every pad of A, which is all that a port pad gets
     pad_edge = {}
@@ -364,7 +372,8 @@ def _draw_half(cell, spec, placed):
         track_box = box(min(xs) - half, y - track_width / 2, max(xs) + half, y + track_width / 2)
         metal(cell, JOIN_METAL, track_box)
         covered += track_box
-    return covered
+        joins.append(track_box)
+    return covered, joins
 
 
 def _tie_dummy(cell, unit, ring):

@@ -45,18 +45,21 @@ INCLUDES = ["sg13g2_bondpad.lib"]
 
 # Device groups by instance name; each pattern must match the whole name
 GROUPS = [
-    ("stage 1 HBTs", [r"[AB][QD]\d+(_\d+)?", r"QTREPLICA", r"QRREPLICA"]),
-    ("stage 1 loads", [r"RLOAD[PN]", r"CINT", r"RFOLLOW"]),
+    ("stage 1 HBTs", [r"[AB][QD]\d+(_\d+)?", r"QTREPLICA_\d+", r"QRREPLICA_\d+", r"REPLICA_D\d+"]),
+    ("stage 1 loads", [r"RLOAD[PN]_\d+", r"LOAD_D\d+", r"CINT", r"RFOLLOW"]),
     ("stage 1 input bias", [r"R(RF|T)[PN]", r"C(RF|T)[PN]", r"RDROP", r"RFOOT"]),
-    ("followers and sinks", [r"QFOLLOW[PN]", r"MSINK[PN]"]),
-    ("stage 2 pair", [r"QS2[PN]", r"RDEG[PN]", r"MS2TAIL", r"RB2[PN]", r"CC2[PN]", r"MPB2", r"RB2", r"QB2"]),
-    ("mirrors", [r"ML[PN]", r"MOUT[PN]"]),
-    ("sinks", [r"MSX[PN]"]),
-    ("CMFB", [r"MCMD", r"MCT[AB]", r"MC[AB][XR]"]),
-    ("reference", [r"MPREF", r"RREF", r"CREF", r"MBIAS", r"MPSINK", r"MPDIODE", r"MPREPLICA", r"MPTAIL",
-                   r"MTDIODE", r"MTAIL", r"MNGCAP"]),
+    ("followers and sinks", [r"QFOLLOW[PN]_\d+", r"FOLLOW_D\d+", r"MSINK[PN]_\d+"]),
+    ("stage 2 pair", [r"QS2[PN]_\d+", r"S2PAIR_D\d+", r"RDEG[PN]", r"MS2TAIL", r"RB2[PN]", r"CC2[PN]",
+                      r"MPB2_\d+", r"RB2", r"QB2_\d+"]),
+    ("mirrors", [r"ML[PN]_\d+", r"MOUT[PN]_\d+", r"S2LOAD[PN]_D\d+"]),
+    ("sinks", [r"MSX[PN]_\d+"]),
+    ("CMFB", [r"MCMD_\d+", r"SINK_D\d+", r"MCT[AB]_\d+", r"MC[AB][XR]"]),
+    ("reference", [r"MPREF_\d+", r"RREF", r"CREF", r"MBIAS_\d+", r"MPSINK_\d+", r"IBIAS_D\d+", r"MPDIODE_\d+",
+                   r"MPREPLICA_\d+", r"MPTAIL_\d+", r"PGATE_D\d+", r"MTDIODE_\d+", r"MTAIL_\d+", r"NGATE_D\d+",
+                   r"MNGCAP"]),
     ("switches and logic", [r"MG\w+", r"MW\w+", r"MR\w+", r"MD\w+", r"MSH\w+", r"MINT\w*", r"MPINT\w*",
-                            r"MCL\w+", r"M\w*EQ\w*", r"CRAIL", r"CH\w+", r"QCL[PN]"]),
+                            r"MCL\w+", r"M\w*EQ\w*", r"CRAIL", r"CH\w+", r"HOLD_D\d+", r"QCL[PN]_\d+",
+                            r"CLAMP_D\d+"]),
 ]
 
 # Drawn parameters of each kit device, and the inner instance that holds them

@@ -2,7 +2,7 @@
 
 gusset is a Python library on klayout.db that lays out analog blocks on IHP SG13G2. It places the kit's SG13_dev PCells in matched patterns (common centroid and interdigitated, with dummies), draws substrate and n-well guard rings and checks that each ring is closed, and sizes every wire from the DC current of its net with the limits of the SG13G2 Process Specification, Section 2.15. Each design is described once, as a circuit in Python. The SPICE schematic is written from that description, and the layout generator reads the same description, so that LVS compares the drawn geometry with the intended netlist.
 
-Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the primitives (the HBT quad and pair, current mirrors, rppd and cap_cmim arrays, and the guard rings) and the multiplier core (the quad over the pair) through DRC, LVS and extraction. The whole correlator (stage 1, and the windowed Gm-C hold of stage 2) exists as a schematic, sized by `designs/correlator/sizing.py`, and every row of its specification is measured on that schematic at the four corners. The correlator's layout is not built yet, and every row of its specification that is not met after extraction stands in `signoff/pending`.
+Its first customer is the analog correlator of a 22-29 GHz impulse-radar receiver, an npn13G2 Gilbert quad over an RF pair. This release carries the primitives (the HBT quad and pair, current mirrors, rppd and cap_cmim arrays, device rows and the guard rings), the multiplier core (the quad over the pair) and the whole correlator (stage 1, and the windowed Gm-C hold of stage 2, sized by `designs/correlator/sizing.py`) through DRC, LVS and extraction. Every row of the correlator's specification is measured on its extracted netlist at the four corners and over the mismatch samples, and every row that is not met stands in `signoff/pending`.
 
 ## Getting started
 
@@ -27,7 +27,7 @@ To run the tests, run:
 make test
 ```
 
-`make test` runs the ring check, then every signoff configuration, then pytest. The sizing tests compare their formulas with the gain and pulse figures at tt of the correlator's signoff run in build/signoff/correlator, and they fail when that run is missing. You can point them at a run in another folder with the environment variable `CORRELATOR_RUN`. The extracted load and hold figures of the sizing read the primitives' run in build/signoff/primitives, or the folder that `PRIMITIVES_RUN` names. CI (`.ci/run`) makes the same venv and runs `make test`.
+`make test` runs the ring check, then every signoff configuration, then the gain and pulse benches at tt on the correlator's schematic, then pytest. The sizing tests compare their formulas with that schematic run in build/signoff/correlator_schematic, and they fail when it is missing. You can point them at a run in another folder with the environment variable `CORRELATOR_SCHEMATIC_RUN`. The extracted load and hold figures of the sizing read the primitives' run in build/signoff/primitives, or the folder that `PRIMITIVES_RUN` names. CI (`.ci/run`) makes the same venv and runs `make test`.
 
 ## Commands
 
@@ -35,7 +35,9 @@ make test
 | --- | --- |
 | `make` | Builds every layout (into build/gds) and netlist (into build/netlists) from source, then runs `signoff run` on each configuration in signoff/ |
 | `make test` | Runs the ring check, every signoff configuration, then the pytest tests |
-| `make annotated` | Builds every layout, extracts the HBT cells with Magic and writes their netlists with the wiring resistance into build/annotated; `make signoff` runs it first |
+| `make annotated` | Builds every layout, extracts the HBT cells and the correlator with Magic and writes their netlists with the wiring resistance into build/annotated; `make signoff` runs it first |
+| `make schematic-benches` | Runs the gain and pulse benches at tt on the correlator's schematic, for the sizing tests; `make test` runs it |
+| `make full-r` | Runs the gain, current, hold and psrr benches at tt on the correlator's netlist with Magic's resistance on the supplies and bias nets kept, outside CI |
 | `make ring-check` | Builds every layout and checks each guard ring in it for a closed loop, enclosed devices and contact spacing; any gap fails |
 | `make rate` | Extracts multiplier_core and times one 5 ns transient of it and of the stage 1 schematic, for the Simulation rate page in doc/ |
 | `make sizing` | Runs the sizing derivations with the kit's models at every corner and crossing and writes doc/sizing.rst |
@@ -75,15 +77,16 @@ The project needs these tools on the machine. None of them is in the repository.
 | signoff/ | Configurations, the locked limits (copies, never edited) and the pending list; crossings.toml holds the crossing corners that run outside CI |
 | scripts/ | The layout build (run inside KLayout), the netlist writer, the annotation of the HBT cells' extracted netlists, the ring check and the rate measurement |
 | tests/ | pytest tests; cases/ holds inputs that the project writes, fixtures/ files taken from elsewhere, faults/ planted bugs |
-| doc/ | Design review table, primitives, routing and wiring resistance, sizing (generated), stage 2 results, crossings, simulation rate and review runs |
+| doc/ | Design review table, primitives, routing and wiring resistance, correlator layout, sizing (generated), stage 2 results, crossings, simulation rate and review runs |
 
 ## What extraction leaves out
 
-Magic writes no resistor for a cell whose only devices are npn13G2, and it extracts no wire resistance on a net that touches an npn13G2. The HBT cells (hbt_quad, hbt_quad_x4, hbt_pair, hbt_pair_x2, hbt_pair_x8 and multiplier_core) are therefore extracted by Magic with capacitance only, and gusset adds the wiring resistance. `make annotated` runs Magic's extraction of those cells (`signoff extract signoff/magic_extract.toml`), extracts the resistor network of every HBT net from the drawn geometry with klayout.pex, and writes Magic's netlist with each HBT terminal on its own node and the network between those nodes and the net (build/annotated). The sign-off configurations name that annotated netlist as each cell's `extracted` netlist, so every bench and row of these cells runs on it, and LVS still matches it to the schematic.
+Magic writes no resistor for a cell whose only devices are npn13G2, and it puts every npn13G2 terminal on the label of its net, so the wiring from the label to the HBTs has no resistance in its netlist. The HBT cells (hbt_quad, hbt_quad_x4, hbt_pair, hbt_pair_x2, hbt_pair_x8 and multiplier_core) are therefore extracted by Magic with capacitance only, the correlator with R and C, and gusset adds the wiring resistance of every HBT net. `make annotated` runs Magic's extraction of those cells (`signoff extract signoff/magic_extract.toml`), extracts the resistor network of every HBT net from the drawn geometry with klayout.pex, and writes Magic's netlist with each HBT terminal on its own node and the network between those nodes and the net (build/annotated). The sign-off configurations name that annotated netlist as each cell's `extracted` netlist, so every bench and row of these cells runs on it, and LVS still matches it to the schematic.
 
 What the annotated netlists still leave out:
 
 - The bulk net VSS gets no resistance. Its HBT terminals are substrate ties and dummies, which carry no DC current.
+- In the correlator, Magic's resistors on the supplies and the DC bias nets are left out (the Correlator layout page in doc/ names the nets and gives the reason). `make full-r` runs four benches with them kept.
 - The sheet and via resistances are the targets of the SG13G2 Process Specification. Only the temperature moves them (tc1 of 3.5e-3 /K), not the corner.
 - The wiring has no inductance. The capacitance is Magic's.
 
@@ -135,7 +138,7 @@ Each failure is printed with the cell and the coordinates of the gap, and any fa
 
 ## Correlator
 
-The cell `correlator` holds the whole schematic, still without a layout. RF and template enter through 2 pF cap_cmim series capacitors and are biased on chip from a replica stack (two diode-connected npn13G2 units with rppd drops) that is fed from IBIAS through an hv pmos mirror, so that the bias levels move with V_BE. The quad switches a 2 mA tail (sg13_lv_nmos) between two 400 ohm rppd loads, a cap_cmim C_int of 0.1 pF across MIDP and MIDN filters the 50 GHz product, and npn13G2 emitter followers with sg13_hv_nmos sinks shift the output down to SHIFTP and SHIFTN.
+The cell `correlator` holds the whole circuit, and the Correlator layout page in doc/ describes its layout. RF and template enter through 2 pF cap_cmim series capacitors and are biased on chip from a replica stack (two diode-connected npn13G2 units with rppd drops) that is fed from IBIAS through an hv pmos mirror, so that the bias levels move with V_BE. The quad switches a 2 mA tail (sg13_lv_nmos) between two 400 ohm rppd loads, a cap_cmim C_int of 0.1 pF across MIDP and MIDN filters the 50 GHz product, and npn13G2 emitter followers with sg13_hv_nmos sinks shift the output down to SHIFTP and SHIFTN.
 
 Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the stage 1 offset (tens of millivolts at MID under mismatch) never reaches it, into an npn13G2 pair with 200 ohm rppd degeneration. Its hv pmos mirrors source the nodes XP and XN three to one, lv nmos sinks return the current, and a CMFB of two lv pmos pairs holds X at the reference VREF (about 0.5 V, from an hv pmos source into an rppd). Two hold pairs of 0.1 pF cap_cmim, H1 and H2, are drawn alike. While INT is high and POL low the window switches join X straight to H1, and while INT and POL are high crossed to H2. SHARE then joins H1P and H2P to OUTP and H1N and H2N to OUTN. While INT is low, thick-oxide reset switches hold X at VREF, and an hv pmos switch ties the two stage 2 bases together, so that both windows open from the same state. The reset gate is driven from a rail two diodes above VSS, so that it rises within 0.1 ns of INT falling and carries no supply ripple, and an lv nmos gate capacitor holds the tail reference against supply ripple. DUMP ties every hold node and both outputs to VREF, each through its own switch. The window gates are logic supplied from INT itself, so that no gate leaves the 1.2 V class. Every value comes from `designs/correlator/sizing.py`, and the Sizing page in doc/ gives the operating point and stage 2 at every corner.
 
