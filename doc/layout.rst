@@ -76,3 +76,8 @@ The correlator is extracted with parasitics = "rc". ``make annotated`` runs Magi
 - Magic's resistors on the supplies and on the DC bias nets (``IDEAL_NETS`` in the Makefile: VDD, VSS, PGATE, NGATE, CMG, VB2, VB2D, BIAST, BIASR, BIASD, BIASF, FOLLOWC, IBIAS, RAIL, INTC, CMTA and CMTB) are left out, and their capacitance is kept.
 
 The second change is made for simulation time. Those nets hold 4054 of Magic's 5111 resistors (most of them on the rings and the mirror gates), and with them a 0.3 ns transient of the gain bench took 22.9 s against 3.6 s without them and 2.8 s on the schematic. ``make full-r`` runs the gain, current, hold and psrr benches at tt on the netlist with every resistor kept (``signoff/full_r.toml``), outside CI.
+
+Time in CI
+----------
+
+``.ci/run`` on a fresh clone of the commit that brought the layout, on 2 cores (``taskset -c 0,1``) with an empty HOME, ended with exit 0 in 3,427 s. That is inside the 60 minutes but over the 45 minutes that the plan sets. The stages took: install 14 s, ring check 25 s, the primitives' sign-off 66 s, the correlator's sign-off 2,974 s (238 s of it the kit's DRC deck on the whole correlator), the schematic gain and pulse benches 134 s, and pytest 183 s. The levers of the plan were already in use: no simulation twice, one mismatch deck, the 1 ps step, and bench forms no longer than the rows need. Leaving Magic's resistance on the supplies and bias nets out of the netlist is what brought the run under 60 minutes. Every row is still run at every corner and over every sample. What is left to cut is the time for each point of the extracted netlist, which holds three times as many devices as the step 5 schematic because each matched device is drawn as units.
