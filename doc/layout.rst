@@ -75,7 +75,7 @@ The correlator is extracted with parasitics = "rc". ``make annotated`` runs Magi
 - Each npn13G2 terminal is joined to its net through the wiring resistance from klayout.pex, as for multiplier_core.
 - Magic's resistors on the supplies and on the DC bias nets (``IDEAL_NETS`` in the Makefile: VDD, VSS, PGATE, NGATE, CMG, VB2, VB2D, BIAST, BIASR, BIASD, BIASF, FOLLOWC, IBIAS, RAIL, INTC, CMTA and CMTB) are left out, and their capacitance is kept.
 
-The second change is made for simulation time. Those nets hold 4054 of Magic's 5111 resistors (most of them on the rings and the mirror gates), and with them a 0.3 ns transient of the gain bench took 22.9 s against 3.6 s without them and 2.8 s on the schematic. ``make full-r`` runs the gain, current, hold and psrr benches at tt on the netlist with every resistor kept (``signoff/full_r.toml``), outside CI.
+The second change is made for simulation time. Those nets hold 4591 of Magic's 5398 resistors in the committed layout (``make annotated``), most of them on the rings and the mirror gates. On the first, banded floorplan, a 0.3 ns transient of the gain bench at tt took 22.9 s with them, 3.6 s without them and 2.8 s on the schematic, in one-off ngspice runs that are not kept as a command. ``make full-r`` runs the gain, current, hold and psrr benches at tt on the netlist with every resistor kept (``signoff/full_r.toml``), outside CI.
 
 Time in CI
 ----------
