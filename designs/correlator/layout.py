@@ -116,7 +116,7 @@ def _unit_band(drawn, offset):
 
 # Correlator
 
-# Rows of unmatched devices: name -> (devices, ring, body, supply current of the row's own rail)
+# Rows of unmatched devices: name -> (devices, ring, body net)
 DEVICE_ROWS = {
     "res_stage1": (["RRFP", "RTP", "RDROP", "RFOOT", "RFOLLOW", "RTN", "RRFN"], "substrate", "VSS"),
     "res_stage2": (["RDEGP", "RB2P", "RB2", "MS2TAIL", "RREF", "RB2N", "RDEGN"], "substrate", "VSS"),
