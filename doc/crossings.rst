@@ -72,7 +72,7 @@ The stage 1 operating point at the crossings is derived by ``make sizing``, whic
 Results
 -------
 
-The figures below come from ``make crossings`` on 2026-12-22, run as four lists of corners, at most three at a time, between 20:12 and 20:22 UTC on the schematic with the two hold pairs and the SHARE input, and for slow_cold from the run named in the next section. The locked corners come from ``signoff run signoff/correlator.toml`` on the same schematic, 2026-12-22 between 19:41 and 19:48 UTC. Note that the locked run used a 0.5 ps maximum time step in every transient bench, and the crossing run used the decks as committed with the two hold pairs (1 ps, except two_tone at 0.5 ps). ``make step-check`` compares every transient figure at the two steps.
+The figures below come from ``make crossings`` on 2026-12-22, run as four lists of corners, at most three at a time, between 20:12 and 20:22 UTC on the schematic with the two hold pairs and the SHARE input, before the matched devices were split into the units that the layout draws, and for slow_cold from the run named in the next section. The locked corners come from ``signoff run signoff/correlator.toml`` on the same schematic, 2026-12-22 between 19:41 and 19:48 UTC. Note that the locked run used a 0.5 ps maximum time step in every transient bench, and the crossing run used the decks as committed with the two hold pairs (1 ps, except two_tone at 0.5 ps). ``make step-check`` compares every transient figure at the two steps.
 
 Each value is the one that the row judges, in the row's unit. The crossings ran without mismatch, so for psrr_100m, hold_mismatch and pulse_mismatch they show the nominal figure of the bench, while the row itself is the worst of 30 mismatch samples at tt. The tt column of those three rows holds that worst sample.
 
@@ -267,14 +267,14 @@ Each value is the one that the row judges, in the row's unit. The crossings ran 
      - 44.8
      - 51.6
 
-Every row is met at every crossing. The least conversion gain is 10.20 dB at lowest_gain. slow_cold has the least hold ratio (0.971) and the largest HBT V_CE of any corner (1.286 V, stress sequence). The nominal pulse_over_self is least at passives_slow_mos_fast (44.9 dB). psrr_100m and pulse_mismatch are missed under mismatch at tt (Stage 2 page). noise_snr has no bench yet and area needs a layout, so both stretch rows are left out.
+On the schematic every row is met at every crossing. The least conversion gain is 10.20 dB at lowest_gain. slow_cold has the least hold ratio (0.971) and the largest HBT V_CE of any corner (1.286 V, stress sequence). The nominal pulse_over_self is least at passives_slow_mos_fast (44.9 dB). psrr_100m and pulse_mismatch are missed under mismatch at tt (Stage 2 page). noise_snr has no bench yet and area is a row of the layout, so both stretch rows are left out of these schematic runs.
 
 The solver at slow_cold
 -----------------------
 
 At slow_cold the DC solver of ngspice first diverged in the gain, iso, two_tone and psrr benches. Newton iteration, gmin stepping, source stepping and the transient op all failed after the HBT self-heating temperature limit received a NaN, at the replica HBT of the template bias. The same op converged with any one of three small changes to the circuit (without the NGATE capacitor, without the base switch, or with 50 uA into the reset driver's rail), at -30 C with 2.375 V and at -40 C with 2.5 V, and with ``.option reltol=1e-4`` or ``.option rshunt=1e12``, so the failure lay in the solver and not in a missing solution. signoff/crossings.toml therefore sets ``rshunt=1e12`` (1 Tohm from every node to ground) for every crossing. At lowest_gain it moved conv_gain_25g by under 0.01 dB, psrr_100m from 60.6 to 60.5 dB and pulse_over_self from 68.2 to 68.1 dB. The slow_cold column above comes from ``signoff sim signoff/crossings.toml`` with every bench at slow_cold and that option, on 2026-12-22 at about 21:10 UTC, and every row is met there. The other four crossings were run before the option was set, and the locked corners run without it.
 
-What was not run
-----------------
+On the extracted netlist
+------------------------
 
-No crossing was run with mismatch samples or on an extracted netlist, because the correlator has no layout yet.
+conv_gain_25g fails on the extracted netlist where slow MOS and HBT meet fast rppd and cap_cmim at 125 C and 2.375 V (mos_ss, hbt_wcs, res_bcs, cap_bcs). That crossing is not among the five of signoff/crossings.toml. The other crossing runs on the extracted netlist, and all of them under mismatch, are not done yet.

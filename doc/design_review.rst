@@ -268,3 +268,17 @@ The review of plan v5 (Design review of the architecture, DR32 to DR39) changed 
      - The step comparison could not pass on the pulse figure.
      - ``make step-check`` (scripts/step_check.py, tests/test_step_check.py), which compares held values in mV and ran on three mismatch samples.
 
+
+After the layout
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - ID
+     - Case
+     - Covered by
+   * - DR40
+     - A 100 ns supply ramp overstresses the quad, buffered 1.14 V controls invert the slow reading, conv_gain_25g fails at one extracted crossing, and the output common mode was misstated.
+     - No bench; stated in the README and the pending list.

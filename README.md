@@ -150,13 +150,17 @@ Stage 2 takes SHIFTP and SHIFTN through 2 pF coupling capacitors, so that the st
 | INT | input | 1.2 V CMOS; high opens a window |
 | POL | input | 1.2 V CMOS; low selects hold pair 1, high hold pair 2 through the crossed switches; changes only while INT is low |
 | SHARE | input | 1.2 V CMOS; high joins both hold pairs to the outputs after window 2; never high together with INT or DUMP |
-| OUTP, OUTN | output | Held correlation, about 0.5 V common mode; positive OUTP - OUTN for a correlated pulse; valid from t_v |
+| OUTP, OUTN | output | Held correlation, valid from t_v, common mode 0.54 to 0.58 V at t_v over the four corners (pulse bench of `signoff run signoff/correlator.toml` on the layout of commit 433f077); OUTP - OUTN is positive for a correlated pulse, but inverted at fast_hot, and at slow when each control comes from an sg13g2_buf_4 on a 1.14 V supply |
 | IBIAS | input | 50 uA into the pin |
 | VDD, VSS | supply | 2.5 V +-5 %; VSS is also the substrate |
 
+DUMP, INT, POL and SHARE come from ideal 1.2 V sources with 20 ps edges in every bench, and every figure assumes that drive. The held pulse is no larger than the charge that the switches and the control lines inject (signoff/pending, rows hold and pulse_over_self), so the edges and the level of the control drive decide the sign of the reading.
+
+VDD and IBIAS must rise over 1 us or longer. A ramp of 100 ns or less takes a quad HBT's V_CE above 1.5 V during start-up. MID follows VDD through the rppd loads, while the tail reference NGATE, held by its gate capacitor and charged from IBIAS, and the template bias behind the 2 pF coupling capacitors come up later, so for a while the quad's emitters sit near VSS with its collectors near VDD.
+
 A reading is DUMP for 1 ns, window 1 (INT high, POL low), 1 ns with INT low, window 2 (INT high, POL high), SHARE and the hold. Each window is 1.4 ns, opens 0.25 ns before its pulse and closes 0.5 ns after the pulse ends. SHARE rises 0.1 ns after INT falls at the end of window 2 (t_c), and the output is valid at t_v = t_c + 0.3 ns. SHARE falls 0.1 ns before the next DUMP rises. A reading that another follows has its next DUMP 0.5 ns after t_c. The numbers live in `designs/correlator/benches/sequence.py`, and `designs/correlator/benches/decks.py` writes the reading benches from them. `designs/correlator/monopulse.py` writes the 22-29 GHz monopulse into tests/cases/.
 
-The benches in `designs/correlator/benches/` drive every input from 50 ohm a side, load each output with 50 fF and start from the operating point with INT, DUMP, POL and SHARE low. Transients use a 1 ps maximum step, except two_tone at 0.5 ps (`make step-check`, Stage 2 page). Each deck writes its waveforms with `wrdata`, and `figures.py` turns them into the printed figures.
+The benches in `designs/correlator/benches/` drive RFP, RFN, TP and TN from 50 ohm a side, load each output with 50 fF and start from the operating point with INT, DUMP, POL and SHARE low. Transients use a 1 ps maximum step, except two_tone at 0.5 ps (`make step-check`, Stage 2 page). Each deck writes its waveforms with `wrdata`, and `figures.py` turns them into the printed figures.
 
 | Bench | Figures | What it runs |
 | --- | --- | --- |
